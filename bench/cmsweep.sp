@@ -1,0 +1,58 @@
+culvane cmsweep: output common mode against input common mode
+
+.include netlist/mdac_stage.spice
+.include netlist/sampling_network.spice
+.include bench/lib/next_stage_load.spice
+.include bench/lib/stage_fixture.spice
+
+vsupply supply 0 {vdd}
+vbench vddb 0 {vdd}
+
+* the same four conversions at input common modes of vcm - 0.1 V, vcm and vcm + 0.1 V
+* two conversions at d = 0 come ahead of d = +1 and d = -1 at each level
+* conversions 0 and 1 settle the stage and are not judged
+.param d0=0 d1=0.1 d2=0 d3=0 d4=0.15 d5=-0.15 d6=0 d7=0 d8=0.15 d9=-0.15 d10=0 d11=0 d12=0.15 d13=-0.15
+.param c0=0 c1=0 c2=-0.1 c3=-0.1 c4=-0.1 c5=-0.1 c6=0 c7=0 c8=0 c9=0 c10=0.1 c11=0.1 c12=0.1 c13=0.1
+vinpoffset inpoffset 0 pwl(0n {c0+d0/2}
++ 105n {c0+d0/2} 105.1n {c1+d1/2}
++ 205n {c1+d1/2} 205.1n {c2+d2/2}
++ 305n {c2+d2/2} 305.1n {c3+d3/2}
++ 405n {c3+d3/2} 405.1n {c4+d4/2}
++ 505n {c4+d4/2} 505.1n {c5+d5/2}
++ 605n {c5+d5/2} 605.1n {c6+d6/2}
++ 705n {c6+d6/2} 705.1n {c7+d7/2}
++ 805n {c7+d7/2} 805.1n {c8+d8/2}
++ 905n {c8+d8/2} 905.1n {c9+d9/2}
++ 1005n {c9+d9/2} 1005.1n {c10+d10/2}
++ 1105n {c10+d10/2} 1105.1n {c11+d11/2}
++ 1205n {c11+d11/2} 1205.1n {c12+d12/2}
++ 1305n {c12+d12/2} 1305.1n {c13+d13/2} )
+vinnoffset innoffset 0 pwl(0n {c0-d0/2}
++ 105n {c0-d0/2} 105.1n {c1-d1/2}
++ 205n {c1-d1/2} 205.1n {c2-d2/2}
++ 305n {c2-d2/2} 305.1n {c3-d3/2}
++ 405n {c3-d3/2} 405.1n {c4-d4/2}
++ 505n {c4-d4/2} 505.1n {c5-d5/2}
++ 605n {c5-d5/2} 605.1n {c6-d6/2}
++ 705n {c6-d6/2} 705.1n {c7-d7/2}
++ 805n {c7-d7/2} 805.1n {c8-d8/2}
++ 905n {c8-d8/2} 905.1n {c9-d9/2}
++ 1005n {c9-d9/2} 1005.1n {c10-d10/2}
++ 1105n {c10-d10/2} 1105.1n {c11-d11/2}
++ 1205n {c11-d11/2} 1205.1n {c12-d12/2}
++ 1305n {c12-d12/2} 1305.1n {c13-d13/2} )
+
+.control
+set num_threads=1
+save vdd vinp vinn voutp voutn vrefp vrefn dp dn p2e xstage.p1 xstage.p1a xstage.p2 xstage.p2a xstage.strobe
+* where gmin and source stepping fail (ss_cold), the operating point comes from a 1 us transient
+optran 1 1 1 10n 1u 0
+tran 0.5n 1415n
+let p1 = v(xstage.p1)
+let p1a = v(xstage.p1a)
+let p2 = v(xstage.p2)
+let p2a = v(xstage.p2a)
+let strobe = v(xstage.strobe)
+write cmsweep.raw vdd vinp vinn voutp voutn vrefp vrefn dp dn p2e p1 p1a p2 p2a strobe
+.endc
+.end

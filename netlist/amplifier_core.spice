@@ -1,0 +1,76 @@
+.subckt cascode_inverter x out a b cn cp vbn vbp p1a p1ab vdd vss
+xm1 a gn vss vss sg13_lv_nmos w=40u l=0.5u ng=16
++ as=8.35p ad=7.6p ps=51.68u pd=46.08u
+* gm 0.85 mS and gm ro 15 at ss_hot with 0.2 V across it
+xm3 out cn a vss sg13_lv_nmos w=20u l=0.3u ng=8
++ as=4.55p ad=3.8p ps=28.64u pd=23.04u
+* vdsat 0.14 V at ss_hot, small gate load for its booster
+xm4 out cp b vdd sg13_lv_pmos w=40u l=0.3u ng=16
++ as=8.35p ad=7.6p ps=51.68u pd=46.08u
+* vdsat 0.15 V at ss_hot, gm ro 37 with 0.27 V across it
+xm2 b gp vdd vdd sg13_lv_pmos w=60u l=0.3u ng=12
++ as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* gm 0.7 mS and gm ro 35 at ss_hot, small gate load at x
+
+* split gates on level-shift capacitors
+xcbn x gn cap_cmim w=73u l=73u
+xcbp x gp cap_cmim w=73u l=73u
+* 8 pF each, refresh kT/C term 1.7e-9 V^2 at 85 C
+xrn vbn gn p1a p1ab vdd vss bootstrap_switch w=5u cb=0.05p
+xrp vbp gp p1a p1ab vdd vss bootstrap_switch w=5u cb=0.05p
+* 0.3 to 0.4 kohm at ss_cold, refresh time constant 6.5 ns with 0.25 kohm at x
+* The boot capacitor is kept small because it takes cb times the line voltage from
+* vbn or vbp every cycle.
+xwx x vss cparasitic c=20f
+.ends cascode_inverter
+
+.subckt booster_lower node drive vbpb vbnb vnodea vcasn p1a p1ab p2a p2ab vdd vss
+xm5 drive sense vdd vdd sg13_lv_pmos w=8u l=1u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* gm 60 uS at 5 uA, gm ro 130
+xm7 drive vbnb vss vss sg13_lv_nmos w=2u l=4u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* long load, gm ro 45
+xcs sense far cap_cmim w=14.14u l=14.14u
+* 0.3 pF, refresh error reaches the input divided by 4 beta gm1 ro1
+xrs vbpb sense p1a p1ab vdd vss bootstrap_switch w=1u cb=0.05p
+xrf far p1a vnodea vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsf far p2a node vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpark vcasn drive p1a p1ab vdd vss bootstrap_switch w=2u cb=0.05p
+xslow drive vss cap_cmim w=5.16u l=5.16u
+* 40 fF slows the loop through node a to about 120 MHz
+.ends booster_lower
+
+.subckt booster_upper node drive vbpb vbnb vnodeb vcasp p1a p1ab p2a p2ab vdd vss
+xm6 drive sense vss vss sg13_lv_nmos w=2u l=4u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gm 35 uS at 5 uA, gm ro 30
+xm8 drive vbpb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* gm ro 200
+xcs sense far cap_cmim w=14.14u l=14.14u
+* 0.3 pF
+xrs sense p1a vbnb vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrf far p1ab vnodeb vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsf far p2ab node vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpark drive p1a vcasp vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends booster_upper
+
+.subckt amplifier_half x out vbn vbp vbnb vbpb vnodea vnodeb vcasn vcasp p1a p1ab p2a p2ab vdd vss
+xstack x out a b cn cp vbn vbp p1a p1ab vdd vss cascode_inverter
+xlower a cn vbpb vbnb vnodea vcasn p1a p1ab p2a p2ab vdd vss booster_lower
+xupper b cp vbpb vbnb vnodeb vcasp p1a p1ab p2a p2ab vdd vss booster_upper
+xlimit out vss cap_cmim w=16.33u l=16.33u
+* 0.4 pF narrows the noise bandwidth, closed-loop time constant stays under 5 ns
+.ends amplifier_half
+
+.subckt amplifier_core xp xn outp outn vbn vbp vbnb vbpb vnodea vnodeb vcasn vcasp p1a p1ab p2a p2ab vdd vss
+xsidep xp outp vbn vbp vbnb vbpb vnodea vnodeb vcasn vcasp p1a p1ab p2a p2ab vdd vss amplifier_half
+xsiden xn outn vbn vbp vbnb vbpb vnodea vnodeb vcasn vcasp p1a p1ab p2a p2ab vdd vss amplifier_half
+.ends amplifier_core
