@@ -94,4 +94,9 @@ def _check(cycle):
 
 
 def worst_gaps(found):
-    return {name: 1e9 * min(cycle.gaps()[name] for cycle in found) for name in found[0].gaps()}
+    """Shortest of every gap, and longest of the two that have an upper bound."""
+    gaps = [cycle.gaps() for cycle in found]
+    worst = {name: 1e9 * min(gap[name] for gap in gaps) for name in gaps[0]}
+    for name in ("gap_p1_p2_ns", "lead_p2a_ns"):
+        worst["longest_" + name] = 1e9 * max(gap[name] for gap in gaps)
+    return worst

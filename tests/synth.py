@@ -69,7 +69,11 @@ def stage(case, vdd=1.2):
 
     signals = {"vdd": np.full_like(time, vdd)}
     for phase, (rise, fall) in timing.items():
-        signals[phase] = pulses(time, [(s + rise * 1e-9, s + fall * 1e-9) for s in starts], vdd)
+        edges = [(rise, fall)] * count
+        for change in case.get("cycle_timing", []):
+            if change["phase"] == phase:
+                edges[change["cycle"]] = (change["rise"], change["fall"])
+        signals[phase] = pulses(time, [(s + r * 1e-9, s + f * 1e-9) for s, (r, f) in zip(starts, edges)], vdd)
     signals["vinp"] = steps(time, starts, input_cm + vin / 2)
     signals["vinn"] = steps(time, starts, input_cm - vin / 2)
     signals["vrefp"] = np.full_like(time, vdd / 2 + vref / 2)
