@@ -2,7 +2,6 @@ comparator trip point search
 .include netlist/comparator.spice
 .include netlist/clock_generator.spice
 
-
 vsupply vdd 0 {vdd}
 vclock clocksource 0 pulse(0 {vdd} 3n 100p 100p 49.9n 100n)
 rclock clocksource clk 100

@@ -9,9 +9,9 @@ vphasep1a sourcep1a 0 pulse({vdd} 0 50n 100p 100p 53.4n 100n)
 vphasep1ab sourcep1ab 0 pulse(0 {vdd} 50n 100p 100p 53.4n 100n)
 vphasep1 sourcep1 0 pulse({vdd} 0 51n 100p 100p 52.4n 100n)
 vphasep1b sourcep1b 0 pulse(0 {vdd} 51n 100p 100p 52.4n 100n)
-vphasep2a sourcep2a 0 pulse(0 {vdd} 51.4n 100p 100p 51.6n 100n)
-vphasep2ab sourcep2ab 0 pulse({vdd} 0 51.4n 100p 100p 51.6n 100n)
-vphasestrobe sourcestrobe 0 pulse(0 {vdd} 51.8n 100p 100p 51.3n 100n)
+vphasep2a sourcep2a 0 pulse(0 {vdd} 51.7n 100p 100p 51.4n 100n)
+vphasep2ab sourcep2ab 0 pulse({vdd} 0 51.7n 100p 100p 51.4n 100n)
+vphasestrobe sourcestrobe 0 pulse(0 {vdd} 52.1n 100p 100p 51n 100n)
 vphasep2 sourcep2 0 pulse(0 {vdd} 52.6n 100p 100p 50n 100n)
 vphasep2b sourcep2b 0 pulse({vdd} 0 52.6n 100p 100p 50n 100n)
 rphasep1a sourcep1a p1a 100

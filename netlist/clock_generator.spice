@@ -12,11 +12,11 @@ xdelay2 early2 early1 vdd vss sg13g2_dlygate4sd3_1
 xdelay3 early3 early2 vdd vss sg13g2_dlygate4sd2_1
 xdelay4 tap1 early3 vdd vss sg13g2_dlygate4sd1_1
 * tap1 to tap3 sets the p1 to p2 gap, 1.1 ns at ff_cold and 2.1 ns at ss_cold
-xdelay5 tap2 tap1 vdd vss sg13g2_dlygate4sd3_1
-xdelay6 lead1 tap2 vdd vss sg13g2_dlygate4sd3_1
-xdelay7 tapstrobe lead1 vdd vss sg13g2_dlygate4sd1_1
-xdelay8 lead2 tapstrobe vdd vss sg13g2_dlygate4sd3_1
-xdelay9 tap3 lead2 vdd vss sg13g2_dlygate4sd3_1
+xdelay5 lead1 tap1 vdd vss sg13g2_dlygate4sd3_1
+xdelay6 tap2 lead1 vdd vss sg13g2_dlygate4sd3_1
+xdelay7 lead2 tap2 vdd vss sg13g2_dlygate4sd1_1
+xdelay8 tapstrobe lead2 vdd vss sg13g2_dlygate4sd3_1
+xdelay9 tap3 tapstrobe vdd vss sg13g2_dlygate4sd3_1
 * tap3 to tap4 keeps p2a and the strobe ahead of p1 and p1a
 xdelay10 tapreset tap3 vdd vss sg13g2_dlygate4sd3_1
 xdelay11 tap4 tapreset vdd vss sg13g2_dlygate4sd3_1

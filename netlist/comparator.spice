@@ -45,7 +45,7 @@ xholdn tn p1ab vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 * 3 um2 a side for 3.2 mV sigma of the pair
 xpairp dip tp tail vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xpairn din tn tail vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-* full strobe drive, latch decides before p2 at ss_cold
+* full strobe drive, 1.05 ns to decide 1 mV at ss_cold
 xtail tail strobe vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 0.2 um length for lower threshold mismatch
 xcrossnp op on dip vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
