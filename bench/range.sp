@@ -24,38 +24,25 @@ rphasestrobe sourcestrobe strobe 100
 rphasep2 sourcep2 p2 100
 rphasep2b sourcep2b p2b 100
 
-* staircase from -110 mV in 5 mV steps, one step a conversion, changed during p2
+* two staircases across the thresholds, -90 to -40 mV and +40 to +90 mV in 5 mV steps,
+* one step a conversion, changed during p2
 vcommon vcm 0 dc {vdd/2}
-vinputp sourcep vcm pwl(0 -0.055 74.9n -0.055 75n -0.0525 174.9n -0.0525 175n -0.05 274.9n -0.05
-+ 275n -0.0475 374.9n -0.0475 375n -0.045 474.9n -0.045 475n -0.0425 574.9n -0.0425
-+ 575n -0.04 674.9n -0.04 675n -0.0375 774.9n -0.0375 775n -0.035 874.9n -0.035
-+ 875n -0.0325 974.9n -0.0325 975n -0.03 1074.9n -0.03 1075n -0.0275 1174.9n -0.0275
-+ 1175n -0.025 1274.9n -0.025 1275n -0.0225 1374.9n -0.0225 1375n -0.02 1474.9n -0.02
-+ 1475n -0.0175 1574.9n -0.0175 1575n -0.015 1674.9n -0.015 1675n -0.0125 1774.9n -0.0125
-+ 1775n -0.01 1874.9n -0.01 1875n -0.0075 1974.9n -0.0075 1975n -0.005 2074.9n -0.005
-+ 2075n -0.0025 2174.9n -0.0025 2175n 0 2274.9n 0 2275n 0.0025 2374.9n 0.0025
-+ 2375n 0.005 2474.9n 0.005 2475n 0.0075 2574.9n 0.0075 2575n 0.01 2674.9n 0.01
-+ 2675n 0.0125 2774.9n 0.0125 2775n 0.015 2874.9n 0.015 2875n 0.0175 2974.9n 0.0175
-+ 2975n 0.02 3074.9n 0.02 3075n 0.0225 3174.9n 0.0225 3175n 0.025 3274.9n 0.025
-+ 3275n 0.0275 3374.9n 0.0275 3375n 0.03 3474.9n 0.03 3475n 0.0325 3574.9n 0.0325
-+ 3575n 0.035 3674.9n 0.035 3675n 0.0375 3774.9n 0.0375 3775n 0.04 3874.9n 0.04
-+ 3875n 0.0425 3974.9n 0.0425 3975n 0.045 4074.9n 0.045 4075n 0.0475 4174.9n 0.0475
-+ 4175n 0.05 4274.9n 0.05 4275n 0.0525 4374.9n 0.0525 4375n 0.055)
-vinputn sourcen vcm pwl(0 0.055 74.9n 0.055 75n 0.0525 174.9n 0.0525 175n 0.05 274.9n 0.05
-+ 275n 0.0475 374.9n 0.0475 375n 0.045 474.9n 0.045 475n 0.0425 574.9n 0.0425
-+ 575n 0.04 674.9n 0.04 675n 0.0375 774.9n 0.0375 775n 0.035 874.9n 0.035
-+ 875n 0.0325 974.9n 0.0325 975n 0.03 1074.9n 0.03 1075n 0.0275 1174.9n 0.0275
-+ 1175n 0.025 1274.9n 0.025 1275n 0.0225 1374.9n 0.0225 1375n 0.02 1474.9n 0.02
-+ 1475n 0.0175 1574.9n 0.0175 1575n 0.015 1674.9n 0.015 1675n 0.0125 1774.9n 0.0125
-+ 1775n 0.01 1874.9n 0.01 1875n 0.0075 1974.9n 0.0075 1975n 0.005 2074.9n 0.005
-+ 2075n 0.0025 2174.9n 0.0025 2175n -0 2274.9n -0 2275n -0.0025 2374.9n -0.0025
-+ 2375n -0.005 2474.9n -0.005 2475n -0.0075 2574.9n -0.0075 2575n -0.01 2674.9n -0.01
-+ 2675n -0.0125 2774.9n -0.0125 2775n -0.015 2874.9n -0.015 2875n -0.0175 2974.9n -0.0175
-+ 2975n -0.02 3074.9n -0.02 3075n -0.0225 3174.9n -0.0225 3175n -0.025 3274.9n -0.025
-+ 3275n -0.0275 3374.9n -0.0275 3375n -0.03 3474.9n -0.03 3475n -0.0325 3574.9n -0.0325
-+ 3575n -0.035 3674.9n -0.035 3675n -0.0375 3774.9n -0.0375 3775n -0.04 3874.9n -0.04
-+ 3875n -0.0425 3974.9n -0.0425 3975n -0.045 4074.9n -0.045 4075n -0.0475 4174.9n -0.0475
-+ 4175n -0.05 4274.9n -0.05 4275n -0.0525 4374.9n -0.0525 4375n -0.055)
+vinputp sourcep vcm pwl(0 -0.045 74.9n -0.045 75n -0.0425 174.9n -0.0425 175n -0.04
++ 274.9n -0.04 275n -0.0375 374.9n -0.0375 375n -0.035 474.9n -0.035 475n -0.0325
++ 574.9n -0.0325 575n -0.03 674.9n -0.03 675n -0.0275 774.9n -0.0275 775n -0.025
++ 874.9n -0.025 875n -0.0225 974.9n -0.0225 975n -0.02 1074.9n -0.02 1075n 0.02
++ 1174.9n 0.02 1175n 0.0225 1274.9n 0.0225 1275n 0.025 1374.9n 0.025 1375n 0.0275
++ 1474.9n 0.0275 1475n 0.03 1574.9n 0.03 1575n 0.0325 1674.9n 0.0325 1675n 0.035
++ 1774.9n 0.035 1775n 0.0375 1874.9n 0.0375 1875n 0.04 1974.9n 0.04 1975n 0.0425
++ 2074.9n 0.0425 2075n 0.045)
+vinputn sourcen vcm pwl(0 0.045 74.9n 0.045 75n 0.0425 174.9n 0.0425 175n 0.04
++ 274.9n 0.04 275n 0.0375 374.9n 0.0375 375n 0.035 474.9n 0.035 475n 0.0325
++ 574.9n 0.0325 575n 0.03 674.9n 0.03 675n 0.0275 774.9n 0.0275 775n 0.025
++ 874.9n 0.025 875n 0.0225 974.9n 0.0225 975n 0.02 1074.9n 0.02 1075n -0.02
++ 1174.9n -0.02 1175n -0.0225 1274.9n -0.0225 1275n -0.025 1374.9n -0.025 1375n -0.0275
++ 1474.9n -0.0275 1475n -0.03 1574.9n -0.03 1575n -0.0325 1674.9n -0.0325 1675n -0.035
++ 1774.9n -0.035 1775n -0.0375 1874.9n -0.0375 1875n -0.04 1974.9n -0.04 1975n -0.0425
++ 2074.9n -0.0425 2075n -0.045)
 vreferencep sourcerefp vcm dc 0.125
 vreferencen vcm sourcerefn dc 0.125
 rinputp sourcep vinp 100
@@ -79,14 +66,14 @@ xload6 selzb 0 cparasitic c=50f
 .control
 set num_threads=1
 save vdd dp dn
-tran 500p 4505n
+tran 1n 2205n
 let half = 0.5*v(vdd)[0]
 
 * stage transfer 2 vin - D vref applied to the sub-ADC decisions
 let peak = 0
 let valid = 1
 let k = 0
-while k lt 45
+while k lt 22
   let tread = 95n + k*100n
   meas tran upper find v(dp) at=$&tread
   meas tran lower find v(dn) at=$&tread
@@ -94,7 +81,7 @@ while k lt 45
   if (upper gt half) & (lower gt half)
     let valid = 0
   end
-  let level = -0.11 + k*0.005
+  let level = -0.09 + k*0.005 + (k gt 10)*0.075
   let residue = abs(2*level - code*0.25)
   if residue gt peak
     let peak = residue

@@ -43,6 +43,16 @@ Noise at ff_cold
 
 The noise figure at 85 C with the ff_cold process and capacitor corner is 0.1504 mV against 0.15 mV. The amplify-phase .noise term does not fall with more current, because the load and the feedback factor set the noise bandwidth. A 0.4 pF load on each inverter output narrows it, and a larger load would cost settling at ss_hot, where the time constant is already 4.8 ns. Raising CB from 8 pF to 10 pF would close the gap only with an X reset of 0.18 kohm or less, to keep the refresh time constant at 7 ns. This row stays open.
 
+Common-mode sweep and start-up drift
+------------------------------------
+
+The first cmsweep run at ss_cold gave a shift of 23.6 mV. The three input common modes were taken one after another, and the stage had not settled: its operating point had come from the transient fallback, with every bootstrap switch open because no boot capacitor was charged yet, and the output common mode rose from 0.44 V to 0.60 V over the first 650 ns. The bench now settles for five conversions and then takes the three levels in turn, four conversions each, so that any remaining drift reaches them alike. The same run then gave 4.2 mV at ss_cold.
+
+Gate stress of the booster park switch
+--------------------------------------
+
+The steps run prints the largest gate-source or gate-drain voltage of every bootstrapped switch device. It is 1.011 vdd at ss_cold and 1.006 vdd at ss_hot, against 1. A per-switch printout of the ss_cold run points at the switch that parks the M3 gate at vcasn in p1 (1.092 V at a vdd of 1.08 V). The booster drives that gate anywhere between the rails in amplify, so the excess is most likely the M3 gate near vdd while the gate of the open park switch is kicked below vss. The node waveforms of that switch were not saved in the run, so this has not been read from them. The CF reset switches come next at 1.05 V. A clamp on the booster output or a park switch that is not bootstrapped from vcasn are the next steps. The row is open.
+
 Noise integration in ngspice
 ----------------------------
 

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - At ss_cold, switches near mid-supply have almost no overdrive. A long switch carries a channel charge that follows the input common mode, and a doubled clock stresses a 1.65 V oxide at ff_cold.
      - serious
      - Every switch near mid-supply is a minimum-length NMOS with a constant-VGS bootstrap. S1 and S2 are equal. No device sees more than vdd between gate and source or drain.
-     - cmsweep at ss_cold and ff_cold. The steps bench prints the largest gate-source and gate-drain voltage of every main switch device as a ratio to vdd, held to 1 at every corner by the switch_stress row.
+     - cmsweep at every corner. The steps bench prints the largest gate-source and gate-drain voltage of every bootstrapped switch device as a share of vdd, held to 1 at every corner by the switch_stress row. That row is missed at ss_cold (1.011) and ss_hot (1.006) by the booster park switch and stands in signoff/pending.
    * - 3
      - Channel charge left on X by a large reset switch raises the output common mode by 0.11 V at ss_hot, past the top of the output window.
      - serious
@@ -66,19 +66,19 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With no level for D = 0, CS1 bottoms that are merely joined let the floating top-plate charge drift with the input common mode. After 50 conversions at D = 0 with vcm + 0.1 V at the input and 30 fF at the bottom plates, the next D = +1 or -1 moves the output common mode by 86 mV.
      - serious
      - D = 0 drives both CS1 bottom plates to vcm, so the floating node returns to the same charge every cycle.
-     - cmsweep at every corner.
+     - cmsweep at every corner, where two conversions at D = 0 come ahead of D = +1 and D = -1 at each input common mode. A run of 50 conversions at D = 0 was not made.
    * - 12
      - Nothing made the next stage take the residue before the amplify phase ends. A next stage that opens its top plates on the clock edge that also ends p2 samples a disturbed residue whenever p2 falls first.
      - serious
      - The clock generator exports p2e, which falls at least 0.5 ns before p2 and p2a. The next-stage load of every whole-stage bench opens its top plates on p2e, and the residue is read at that edge.
-     - The measurement of every whole-stage bench fails when p2e does not fall before p2 and p2a.
+     - The measurement of every whole-stage bench fails when p2e does not fall before p2 and p2a, and the next_stage_lead row holds the lead to 0.5 ns at every corner.
    * - 13
      - The latch was strobed before the sampled input could reach it. With the top plates held at a fixed level and the bottom plates left on the input, the latch sees only its own offset.
      - serious
-     - p2a joins the two input bottom plates and the two reference bottom plates of each comparator after p1 has fallen, and the strobe rises after p2a.
+     - p2a moves the input and reference bottom plates of each comparator after p1 has fallen, and the strobe rises after p2a. The plates are taken to vss rather than joined, because a join at mid-supply has almost no gate drive at ss_cold. Only the differential top-plate charge sets the decision, so the threshold stays at vref/4.
      - decide at every corner, ramp at every corner.
    * - 14
      - The noise sum left out the summing-node parasitic (kT Cp/(2 C^2), 1.1e-9 V^2) and undercounted the booster refresh term (0.6e-9 V^2, not 0.3e-9 V^2). With 10 % smaller capacitors at the bcs corner, the full sum is about 155 uV.
      - moderate
-     - The noise bench adds kT Cp/(2 C^2) with Cp taken from the circuit and the corrected booster term.
-     - noise at every corner at 85 C.
+     - The noise bench adds kT Cp/(2 C^2) with Cp taken from the circuit (about 0.37 pF) and the booster term for its 0.3 pF capacitors. CB was raised to 8 pF.
+     - noise at every corner at 85 C. The row is missed at ff_cold (0.1504 mV) and stands in signoff/pending.
