@@ -11,7 +11,7 @@ corner_ff := ff_cold
 named := $(or $(corner_$(CORNER)),$(CORNER))
 at := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: setup sim cmsweep mc test pytest signoff clean
+.PHONY: setup sim cmsweep mc test pytest signoff plots clean
 
 setup: $(STAMP)
 
@@ -39,6 +39,9 @@ test: $(STAMP)
 	@status=0; signoff run $(CONFIG) || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
+
+plots: $(STAMP)
+	$(PYTHON) -m measure.plot build/signoff/culvane/spec/ramp/tt/ramp.raw build/signoff/culvane/spec/steps/tt/steps.raw doc
 
 clean:
 	rm -rf build

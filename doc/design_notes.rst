@@ -36,7 +36,7 @@ A single inverter on each latch output let 20 fF of load move the trip point by 
 Output common-mode offset
 -------------------------
 
-The output common mode in amplify sits 39 mV to 50 mV above vcm (steps and settle benches at tt and ff_cold), beyond the 30 mV allowance of the headroom budget. Channel and bootstrap charge from the X reset, S1, S2, the p2a switches and the input switches all add to it, and the refresh and park switches pull the bias lines 10 mV to 50 mV off their DC values each cycle. The offset is not fixed yet. It stays inside the output window at every corner in the steps runs, and the open_loop gain figure is taken about the operating point that includes it. Stiffer park and refresh lines and a compensating dummy on X are the next steps.
+The output common mode in amplify sits 43 mV (ss_hot) to 63 mV (ff_cold) above vcm in the cmsweep runs, beyond the 30 mV allowance of the headroom budget. Channel and bootstrap charge from the X reset, S1, S2, the p2a switches and the input switches all add to it, and the refresh and park switches pull the bias lines 10 mV to 50 mV off their DC values each cycle. The offset is not fixed yet. It stays inside the output window at every corner in the steps runs. The open_loop bench holds the outputs about vcm, not about the operating point in the stage. The gain falls towards the top of the window, so a one-off open_loop run at ss_hot with the levels carried on to vcm + 0.195 V gave 79.1 dB at vcm + 0.125 V, 77.4 dB at vcm + 0.165 V (the top of the swing there) and 74.5 dB at vcm + 0.195 V. The dc_gain row therefore holds with the offset at ss_hot, but with little margin. Stiffer park and refresh lines and a compensating dummy on X are the next steps.
 
 Noise at ff_cold
 ----------------
@@ -51,9 +51,20 @@ The first cmsweep run at ss_cold gave a shift of 23.6 mV. The three input common
 Gate stress of the booster park switch
 --------------------------------------
 
-The steps run prints the largest gate-source or gate-drain voltage of every bootstrapped switch device. It is 1.011 vdd at ss_cold and 1.006 vdd at ss_hot, against 1. A per-switch printout of the ss_cold run points at the switch that parks the M3 gate at vcasn in p1 (1.092 V at a vdd of 1.08 V). The booster drives that gate anywhere between the rails in amplify, so the excess is most likely the M3 gate near vdd while the gate of the open park switch is kicked below vss. The node waveforms of that switch were not saved in the run, so this has not been read from them. The CF reset switches come next at 1.05 V. A clamp on the booster output or a park switch that is not bootstrapped from vcasn are the next steps. The row is open.
+The steps run prints the largest gate-source or gate-drain voltage of every bootstrapped switch device. It is 1.045 vdd at tt, 1.012 vdd at ss_cold and 1.007 vdd at ss_hot in the run of the README, against 1. A per-switch printout of an earlier ss_cold run points at the switch that parks the M3 gate at vcasn in p1 (1.092 V at a vdd of 1.08 V). A 420 ns rerun of the same deck with the nodes of that switch saved shows its gate going 52 mV below vss as the switch opens, while the booster holds the M3 gate near 0.94 V (0.988 V across the device in that short run). When closed, the switch sees 0.91 V from gate to source. The excess in the full run is most likely the same undershoot with the M3 gate closer to vdd, but the full run did not save these nodes. The CF reset switches come next at 1.05 V. Damping the gate discharge of the bootstrap switch, or a clamp on the booster output, are the next steps. The row is open.
 
 Noise integration in ngspice
 ----------------------------
 
 ngspice's ``onoise_total`` came out orders of magnitude too high for the noise bench, and also for a plain RC network with a known answer. The noise bench integrates the output noise density itself.
+
+Open items
+----------
+
+The block runs left these points open. None of them is judged by a row yet.
+
+- The capacitor array has no ground port, so its wire estimates go to the substrate node and its dummies cannot appear in the schematic. The drawn array needs one, which changes its port list.
+- At ss_cold the latch kickback pulls the grounded comparator bottom plates about 11 mV below vss for a few hundred picoseconds, so a tracking PMOS sees vdd + 11 mV from gate to drain. The comparator top plates rise about 27 mV above vdd when their hold switches open. The switch_stress row covers only the bootstrapped switches.
+- Each comparator draws about 60 fC a side from the stage input at the start of p1, when its bottom plates return from vss. It settles long before p1a, but it loads the input driver.
+- vcasn and the node A target share one bias branch, so charge pushed into vcasn by the park switches also moves the node A target.
+- p2 is high for about 50 ns and p1 for 46 ns to 48 ns, against about 47 ns each in the plan, because p2 is the delayed clock.

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - At ss_cold, switches near mid-supply have almost no overdrive. A long switch carries a channel charge that follows the input common mode, and a doubled clock stresses a 1.65 V oxide at ff_cold.
      - serious
      - Every switch near mid-supply is a minimum-length NMOS with a constant-VGS bootstrap. S1 and S2 are equal. No device sees more than vdd between gate and source or drain.
-     - cmsweep at every corner. The steps bench prints the largest gate-source and gate-drain voltage of every bootstrapped switch device as a share of vdd, held to 1 at every corner by the switch_stress row. That row is missed at ss_cold (1.011) and ss_hot (1.006) by the booster park switch and stands in signoff/pending.
+     - cmsweep at every corner. The steps bench prints the largest gate-source and gate-drain voltage of every bootstrapped switch device as a share of vdd, held to 1 at every corner by the switch_stress row. That row is missed at tt (1.045), ss_cold (1.012) and ss_hot (1.007) and stands in signoff/pending.
    * - 3
      - Channel charge left on X by a large reset switch raises the output common mode by 0.11 V at ss_hot, past the top of the output window.
      - serious

@@ -19,7 +19,41 @@ Culvane is the front stage of a 10-bit, 10 MS/s pipelined ADC for a low-IF recei
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run` of commit a50c2bb in a clean clone, run by `.ci/run`, on the schematic netlists with estimated wire loads. No layout is drawn yet, so no figure is extracted, and the Python model is not built. The worst corner is named, and the other corners are in the run's spec/values.csv.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| residue_error (steps) | ≤ 0.1 % FS | 0.069 % FS | ss_cold | met |
+| dc_gain (open_loop) | ≥ 76 dB | 78.8 dB | ss_hot | met |
+| phase_margin (loop_gain) | ≥ 55 deg | 84.8 deg | ff_cold | met |
+| cm_shift (cmsweep) | ≤ 10 mV | 5.9 mV | ff_cold | met |
+| comparator_offset (offset) | ≤ 15 mV sigma | 4.7 mV, 40 samples | ss_cold | met |
+| noise (noise, estimate from .noise plus kT/C) | ≤ 0.15 mV rms | 0.1504 mV | ff_cold at 85 C | missed, pending |
+| power (power) | ≤ 0.6 mW | 0.278 mW | tt | met |
+| function_typical (ramp) | ≤ 0.1 % FS | 0.032 % FS | tt | met |
+| function (ramp) | ≤ 0.1 % FS | 0.054 % FS | ss_cold | met |
+| local_loops (local_loops) | ≥ 45 deg | 54.0 deg | ff_cold | met |
+| startup (startup) | ≤ 0.1 % FS | 0.0095 % FS | ff_cold | met |
+| model_agreement (model) | ≤ 0.03 % FS | none | | not built, pending |
+| model_sndr, stretch | ≥ 56 dB | none | | not built |
+| residue_range (range), stretch | ≤ 250 mV | 150 mV, 40 samples | ss_cold | met |
+| switch_stress (steps), own row | ≤ 1 of vdd | 1.045 of vdd | tt | missed, pending |
+| amplify_gap, amplify_gap_longest (steps), own rows | 0.8 ns to 3 ns | 1.08 ns to 2.40 ns | ff_cold, ss_hot | met |
+| early_sample_lead (steps), own row | ≥ 0.5 ns | 0.66 ns | ff_cold | met |
+| join_lead, join_lead_longest (steps), own rows | 0.3 ns to 2 ns | 0.57 ns to 1.29 ns | ff_cold, ss_hot | met |
+| next_stage_lead (steps), own row | ≥ 0.5 ns | 1.80 ns | ff_cold | met |
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the .noise of the amplify phase to the kT/C terms of the sampling phase, the summing-node parasitic and the level-shift refreshes. Both planted faults (tests/faults) were caught by the function_typical row in the same run. signoff notes that the operating points of steps, ramp, cmsweep and power came from ngspice's transient fallback, so the first two conversions of each whole-stage bench (five in cmsweep) are left out while the stage settles (doc/design_notes.rst).
+
+![Residue of the ramp at tt](doc/ramp_tt.png)
+
+![One conversion of the steps run at tt](doc/steps_tt.png)
+
+The two plots are made by `make plots` (measure/plot.py) from the raw files of that run.
+
+## Run time
+
+The whole-stage benches dominate. The first whole-stage steps run at tt took 21.3 minutes of CPU for 1 us of simulated time with a 20 ps step limit and a second clock generator for the next stage. With a 0.5 ns step and bench pulses for the next stage the same run took 6.2 minutes. The first steps run at ss_cold that completed took 6.5 minutes on one core. In the run above, `signoff run` spent 33 minutes on the rows and 9.5 minutes on the two planted faults on eight cores, and `.ci/run` took 42.4 minutes of wall time (250 minutes of CPU) in all, against an aim of 30 minutes.
 
 ## Use
 
@@ -55,4 +89,4 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | measure | Python measurement of the whole-stage raw files (residue, decision, phase order, power) |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | measurement tests on synthetic waveforms, and planted faults |
-| doc | design review, design notes |
+| doc | design review, design notes, plots made by measure/plot.py |
