@@ -7,7 +7,7 @@ from .waves import MeasureError, read
 STAGE = ("vdd", "vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "dp", "dn") + clocking.PHASES
 
 
-def _conversions(waves, skip=0, start=0.0):
+def conversions(waves, skip=0, start=0.0):
     found = clocking.cycles(waves, start=start)
     if len(found) <= skip:
         raise MeasureError(f"{len(found)} cycles found, {skip} are skipped")
@@ -16,29 +16,29 @@ def _conversions(waves, skip=0, start=0.0):
 
 def steps(path, skip=2):
     waves = read(path, STAGE)
-    found, conversions = _conversions(waves, skip)
-    figures = {"residue_error_pct_fs": residue.worst(conversions).error_pct_fs}
+    found, judged = conversions(waves, skip)
+    figures = {"residue_error_pct_fs": residue.worst(judged).error_pct_fs}
     figures.update(clocking.worst_gaps(found[skip:]))
-    figures["conversions"] = len(conversions)
+    figures["conversions"] = len(judged)
     return figures
 
 
 def ramp(path, skip=2):
     waves = read(path, STAGE)
-    found, conversions = _conversions(waves, skip)
+    found, judged = conversions(waves, skip)
     return {
-        "residue_error_pct_fs": residue.worst(conversions).error_pct_fs,
-        "conversions": len(conversions),
-        "decisions_up": sum(c.decision == 1 for c in conversions),
-        "decisions_down": sum(c.decision == -1 for c in conversions),
+        "residue_error_pct_fs": residue.worst(judged).error_pct_fs,
+        "conversions": len(judged),
+        "decisions_up": sum(c.decision == 1 for c in judged),
+        "decisions_down": sum(c.decision == -1 for c in judged),
     }
 
 
 def cmsweep(path, skip=2):
     waves = read(path, STAGE)
-    found, conversions = _conversions(waves, skip)
-    input_cm = np.array([(waves.at("vinp", c.sample) + waves.at("vinn", c.sample)) / 2 for c in conversions])
-    output_cm = np.array([(waves.at("voutp", c.hold) + waves.at("voutn", c.hold)) / 2 for c in conversions])
+    found, judged = conversions(waves, skip)
+    input_cm = np.array([(waves.at("vinp", c.sample) + waves.at("vinn", c.sample)) / 2 for c in judged])
+    output_cm = np.array([(waves.at("voutp", c.hold) + waves.at("voutn", c.hold)) / 2 for c in judged])
     middle = np.median(input_cm)
     group = np.round((input_cm - middle) / 0.1)
     if set(group) != {-1.0, 0.0, 1.0}:
@@ -49,7 +49,7 @@ def cmsweep(path, skip=2):
         "output_cm_shift_mv": 1e3 * shift,
         "output_cm_v": means[0.0],
         "output_cm_offset_mv": 1e3 * abs(means[0.0] - float(np.mean(waves["vdd"])) / 2),
-        "residue_error_pct_fs": residue.worst(conversions).error_pct_fs,
+        "residue_error_pct_fs": residue.worst(judged).error_pct_fs,
     }
 
 

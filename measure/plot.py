@@ -1,4 +1,3 @@
-"""Plots for the documents: python3 -m measure.plot RAMP_RAW STEPS_RAW OUTPUT_DIR."""
 import sys
 from pathlib import Path
 
@@ -8,23 +7,22 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import clocking, residue
-from .benches import STAGE
+from .benches import STAGE, conversions
 from .waves import read
 
 
 def transfer(ramp_raw, output):
     waves = read(ramp_raw, STAGE)
-    conversions = [residue.convert(waves, cycle) for cycle in clocking.cycles(waves)[2:]]
-    vin = np.array([c.vin for c in conversions])
+    judged = conversions(waves, skip=2)[1]
+    vin = np.array([c.vin for c in judged])
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     line = np.linspace(-0.25, 0.25, 501)
     ideal = 2 * line - 0.25 * ((line > 0.0625).astype(int) - (line < -0.0625).astype(int))
     upper.plot(line * 1e3, ideal * 1e3, color="0.7", label="2 vin - D vref")
-    upper.plot(vin * 1e3, [c.residue * 1e3 for c in conversions], "o", label="ramp, tt")
+    upper.plot(vin * 1e3, [c.residue * 1e3 for c in judged], "o", label="ramp, tt")
     upper.set_ylabel("residue (mV)")
     upper.legend()
-    lower.plot(vin * 1e3, [c.error_pct_fs for c in conversions], "o")
+    lower.plot(vin * 1e3, [c.error_pct_fs for c in judged], "o")
     lower.axhline(0.1, color="red", linewidth=0.8)
     lower.set_xlabel("differential input (mV)")
     lower.set_ylabel("error (% FS)")
@@ -41,10 +39,11 @@ def settling(steps_raw, output):
     upper.plot(time[window], waves["voutn"][window], label="voutn")
     upper.set_ylabel("V")
     upper.legend()
-    for offset, phase in enumerate(("p1a", "p1", "p2a", "p2", "p2e", "strobe")):
+    phases = ("p1a", "p1", "p2a", "p2", "p2e", "strobe")
+    for offset, phase in enumerate(phases):
         level = waves[phase][window] / waves["vdd"][window]
         lower.plot(time[window], 0.8 * level + offset, label=phase)
-    lower.set_yticks(range(6), ["p1a", "p1", "p2a", "p2", "p2e", "strobe"])
+    lower.set_yticks(range(len(phases)), phases)
     lower.set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
