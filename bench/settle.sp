@@ -11,9 +11,9 @@ xbias iref vcm vbn vbp vbnb vbpb vnodea vnodeb vcasn vcasp vdd 0 bias
 xdut xp xn outp outn vbn vbp vbnb vbpb vnodea vnodeb vcasn vcasp p1a p1ab p2a p2ab vdd 0 amplifier_core
 
 * phases, buffered by stdcells so they follow the supply
-vclock1 clock1 0 pulse(1.2 0 47n 100p 100p 50n 100n)
-vclock1a clock1a 0 pulse(1.2 0 46n 100p 100p 51.1n 100n)
-vclock2a clock2a 0 pulse(0 1.2 48n 100p 100p 48n 100n)
+vclock1 clock1 0 pulse({vdd} 0 47n 100p 100p 50n 100n)
+vclock1a clock1a 0 pulse({vdd} 0 46n 100p 100p 51.1n 100n)
+vclock2a clock2a 0 pulse(0 {vdd} 48n 100p 100p 48n 100n)
 xbuf1 p1 clock1 vdd 0 sg13g2_buf_1
 xinv1 p1b clock1 vdd 0 sg13g2_inv_1
 xbuf1a p1a clock1a vdd 0 sg13g2_buf_1
