@@ -3,6 +3,9 @@ CORNER ?= tt
 VDD ?=
 T ?=
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := amplifier_core capacitor_array
 STAMP := build/.installed
 
 corner_tt := tt
@@ -11,7 +14,7 @@ corner_ff := ff_cold
 named := $(or $(corner_$(CORNER)),$(CORNER))
 at := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: setup sim cmsweep mc test pytest signoff plots clean
+.PHONY: setup sim cmsweep mc crossings test pytest signoff plots layout layout-png clean
 
 setup: $(STAMP)
 
@@ -19,14 +22,18 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
-sim: $(STAMP)
+sim: $(STAMP) layout
 	signoff sim $(CONFIG) steps ramp --corner $(named) $(at)
 
-cmsweep: $(STAMP)
+cmsweep: $(STAMP) layout
 	signoff sim $(CONFIG) cmsweep --corner $(named) $(at)
 
-mc: $(STAMP)
+mc: $(STAMP) layout
 	signoff sim $(CONFIG) offset range --corner ss_cold --samples 40
+	signoff sim sweeps/mismatch.toml steps --samples 40
+
+crossings: $(STAMP) layout
+	signoff sim sweeps/crossings.toml switch clocks decide array open_loop loop_gain local_loops steps
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
@@ -34,14 +41,28 @@ pytest: $(STAMP)
 signoff: $(STAMP)
 	signoff run $(CONFIG)
 
-test: $(STAMP)
+test: $(STAMP) layout
 	@cat signoff/pending
-	@status=0; signoff run $(CONFIG) || status=1; \
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 
 plots: $(STAMP)
 	$(PYTHON) -m measure.plot build/signoff/culvane/spec/ramp/tt/ramp.raw build/signoff/culvane/spec/steps/tt/steps.raw doc
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) $< $@
+
+build/gds/amplifier_core.gds: netlist/amplifier_core.spice netlist/bootstrap_switch.spice
+
+layout-png: layout
+	$(foreach cell,$(DRAWN),$(PYTHON_EXE) layout/png.py build/gds/$(cell).gds doc/$(cell)_layout.png &&) true
 
 clean:
 	rm -rf build

@@ -30,25 +30,20 @@ loutn outn level 1e9
 cloadp outp 0 1.4p
 cloadn outn 0 1.4p
 
-* Each capacitor held node gets its refresh level through 1e9 H in series with the voltage
-* the refresh leaves on that capacitor, so the dc point is the amplify-phase one and nothing
-* is loaded above 1 Hz.
-vgnp xp hgnp 0
-lgnp hgnp xdut.xsidep.xstack.gn 1e9
-vgpp xp hgpp 0
-lgpp hgpp xdut.xsidep.xstack.gp 1e9
-vsap xdut.xsidep.a hsap 0
-lsap hsap xdut.xsidep.xlower.sense 1e9
-vsbp xdut.xsidep.b hsbp 0
-lsbp hsbp xdut.xsidep.xupper.sense 1e9
-vgnn xn hgnn 0
-lgnn hgnn xdut.xsiden.xstack.gn 1e9
-vgpn xn hgpn 0
-lgpn hgpn xdut.xsiden.xstack.gp 1e9
-vsan xdut.xsiden.a hsan 0
-lsan hsan xdut.xsiden.xlower.sense 1e9
-vsbn xdut.xsiden.b hsbn 0
-lsbn hsbn xdut.xsiden.xupper.sense 1e9
+* Every capacitor-held node is held by a source in series with its capacitor, at the
+* voltage that the refresh leaves on it. In amplify these nodes float for 50 ns, and
+* leakage moves the 0.3 pF booster inputs by about 1.4 mV over the phase at ff, 1.08 V
+* and 85 C (settle bench). An inductor at a 100 Hz test frequency would let the same
+* leakage take the booster loop away and read that as lost gain. The source drops the
+* divider of CB against the gate of m1 or m2, about 0.1 dB.
+vgnp xp xdut.xsidep.xstack.gn 0
+vgpp xp xdut.xsidep.xstack.gp 0
+vsap xdut.xsidep.a xdut.xsidep.xlower.sense 0
+vsbp xdut.xsidep.b xdut.xsidep.xupper.sense 0
+vgnn xn xdut.xsiden.xstack.gn 0
+vgpn xn xdut.xsiden.xstack.gp 0
+vsan xdut.xsiden.a xdut.xsiden.xlower.sense 0
+vsbn xdut.xsiden.b xdut.xsiden.xupper.sense 0
 
 .control
 set num_threads=1
@@ -75,9 +70,10 @@ alter vsan dc = $held_a
 alter vsbp dc = $held_b
 alter vsbn dc = $held_b
 
-* incremental gain at seven output levels
+* incremental gain over the operating range, vcm +- 0.125 V plus the 30 mV allowed
+* for the output common mode
 set lowest = 1000
-foreach offset -0.125 -0.0833 -0.0417 0 0.0417 0.0833 0.125
+foreach offset -0.155 -0.1163 -0.0775 -0.0388 0 0.0388 0.0775 0.1163 0.155
   let target = $centre + $offset
   alter vlevel dc = target
   ac lin 1 100 100

@@ -43,8 +43,10 @@ vinnoffset innoffset 0 pwl(0n {-d0/2}
 .control
 set num_threads=1
 save vdd vinp vinn voutp voutn vrefp vrefn dp dn p2e xstage.p1 xstage.p1a xstage.p2 xstage.p2a xstage.strobe
-* where gmin and source stepping fail (ss_cold), the operating point comes from a 1 us transient
-optran 1 1 1 10n 1u 0
+* Where gmin and source stepping fail, the operating point is that of the supplies
+* switched on with the clock held low for 1 us. Its 2 ns step converges at fs, 1.08 V,
+* -40 C, where 10 ns steps did not.
+optran 1 1 1 2n 1u 0
 tran 0.5n 1415n
 let p1 = v(xstage.p1)
 let p1a = v(xstage.p1a)

@@ -89,6 +89,9 @@ while k lt 22
   let k = k + 1
 end
 
+* The residue is 2 vin - D vref with the decisions of these comparators alone. The
+* stage's own offset under mismatch (the inverters' input offset over beta and the
+* switch charge) is not in it; the mismatch run of the whole stage gives that.
 let peak_mv = peak*1000
 if valid eq 1
   echo "residue_peak_mv = $&peak_mv"

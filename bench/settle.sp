@@ -53,7 +53,10 @@ rbottomn driven bottomn 100
 
 .control
 set num_threads=1
-save outp outn vcm vdd
+save outp outn vcm vdd xp xn
+save xdut.xsidep.xstack.gn xdut.xsidep.xstack.gp xdut.xsidep.xlower.far xdut.xsidep.xlower.sense
+save xdut.xsidep.xupper.far xdut.xsidep.xupper.sense xdut.xsiden.xstack.gn xdut.xsiden.xstack.gp
+save xdut.xsiden.xlower.far xdut.xsiden.xlower.sense xdut.xsiden.xupper.far xdut.xsiden.xupper.sense
 tran 20p 3000n 0 100p
 
 * steps start at 2849 ns and 2949 ns, read 42 ns later and at the end of amplify
@@ -86,12 +89,33 @@ let cm_shift = 1000*abs(output_cm - centre)
 let vcm_error = 1000*abs(centre - supply/2)
 let drift = 1000*abs(idle_late - idle_early)
 
+* Voltage across each capacitor-held node once the up step has settled, 22 to 46.5 ns
+* into amplify, doubled for the whole phase. The open_loop bench holds these constant.
+let held_droop = 0
+foreach side p n
+  let held_gn = v(x{$side}) - v(xdut.xside{$side}.xstack.gn)
+  let held_gp = v(x{$side}) - v(xdut.xside{$side}.xstack.gp)
+  let held_a = v(xdut.xside{$side}.xlower.far) - v(xdut.xside{$side}.xlower.sense)
+  let held_b = v(xdut.xside{$side}.xupper.far) - v(xdut.xside{$side}.xupper.sense)
+  foreach node gn gp a b
+    meas tran held_start find held_{$node} at=2871n
+    meas tran held_end find held_{$node} at=2895.5n
+    let change = 2*abs(held_end - held_start)
+    echo "held $side $node $&held_start $&held_end"
+    if change > held_droop
+      let held_droop = change
+    end
+  end
+end
+let held_droop_uv = 1e6*held_droop
+
 echo "settle_error_pct_fs = $&settle_error"
 echo "dynamic_error_pct_fs = $&dynamic_error"
 echo "output_cm_v = $&output_cm"
 echo "output_cm_shift_mv = $&cm_shift"
 echo "vcm_error_mv = $&vcm_error"
 echo "idle_drift_mv = $&drift"
+echo "held_droop_uv = $&held_droop_uv"
 .endc
 
 .end

@@ -45,11 +45,18 @@ xprobe1 a1 b1 on onb vdd 0 bootstrap_switch w={wswitch} cb={cboot}
 xprobe2 a2 b2 on onb vdd 0 bootstrap_switch w={wswitch} cb={cboot}
 xprobe3 a3 b3 on onb vdd 0 bootstrap_switch w={wswitch} cb={cboot}
 
-.ic v(b)={vcm} v(d)={vcm}
+* one half of S1, with the charge drawn from its plate side counted
+vplate plate 0 {vcm}
+vcharge plate e 0
+xhalf e f on onb vdd 0 bootstrap_switch w=3u cb=75f
+xhalfload f 0 cap_cmim w={sqrt(cunit/1.5e-3)} l={sqrt(cunit/1.5e-3)}
+
+.ic v(b)={vcm} v(d)={vcm} v(f)={vcm}
 
 .control
 set num_threads=1
-save vdd a b c d xswitch.gate xstress.gate a1 b1 test1 a2 b2 test2 a3 b3 test3
+save vdd on a b c d xswitch.gate xstress.gate a1 b1 test1 a2 b2 test2 a3 b3 test3
+save xprobe2.gate vcharge#branch
 tran 10p 805n 0 20p
 linearize
 let supply = v(vdd)[0]
@@ -85,6 +92,31 @@ end
 let held_error_mv = 1000 * worst
 let held_spread_mv = 1000 * (highest - lowest)
 
+* gate rise and fall of a probe in the last on phase
+let settled = v(xprobe2.gate)[75400]
+let index = 70000
+while v(on)[index] < supply/2 & index < 75400
+  let index = index + 1
+end
+let start = index
+while v(xprobe2.gate)[index] < 0.9 * settled & index < 75400
+  let index = index + 1
+end
+let rise_ns = (index - start) * step * 1e9
+let index = 75400
+while v(on)[index] > supply/2 & index < 80000
+  let index = index + 1
+end
+let start = index
+while v(xprobe2.gate)[index] > 0.1 * settled & index < 80000
+  let index = index + 1
+end
+let fall_ns = (index - start) * step * 1e9
+
+* charge drawn from the plate side of the S1 half, 0.5 ns before to 8 ns after it opens
+let drawn = integ(i(vcharge))
+let open_charge_fc = 1e15 * abs(drawn[start + 800] - drawn[start - 50])
+
 echo "ron_0v4_ohm = $&ron04"
 echo "ron_0v6_ohm = $&ron06"
 echo "ron_0v8_ohm = $&ron08"
@@ -92,6 +124,9 @@ echo "vgs_max_ratio = $&vgs_ratio"
 echo "vgd_max_ratio = $&vgd_ratio"
 echo "held_error_mv = $&held_error_mv"
 echo "held_spread_mv = $&held_spread_mv"
+echo "gate_rise_ns = $&rise_ns"
+echo "gate_fall_ns = $&fall_ns"
+echo "open_charge_fc = $&open_charge_fc"
 quit
 .endc
 

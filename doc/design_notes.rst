@@ -6,7 +6,9 @@ Each entry is a failure met while the first transistor-level cut was built, with
 Whole-stage operating point
 ---------------------------
 
-The first whole-stage steps run at ss_cold stopped before time zero. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, and every node went to nan. The CS1 top plates, the boot capacitors of the idle bootstrap switches and the booster input capacitors form islands that only capacitors reach, so the operating-point matrix is close to singular. A 1e12 ohm shunt on every node (``.option rshunt``) made the tt operating point converge, but not the ss_cold one. The whole-stage decks now keep the standard sequence and fall back on ``optran 1 1 1 10n 1u 0``, a 1 us transient with 10 ns steps, where it fails. The steps run then converged at all four corners. The comparator decks use ``.option noopiter`` for the same divergence.
+The first whole-stage steps run at ss_cold stopped before time zero. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, and every node went to nan. The CS1 top plates, the boot capacitors of the idle bootstrap switches and the booster input capacitors form islands that only capacitors reach, so the operating-point matrix is close to singular. A 1e12 ohm shunt on every node (``.option rshunt``) made the tt operating point converge, but not the ss_cold one. The whole-stage decks then kept the standard sequence and fell back on ``optran 1 1 1 10n 1u 0``, a 1 us transient with 10 ns steps, where it failed, and the steps run converged at the four corners. The comparator decks use ``.option noopiter`` for the same divergence.
+
+At fs, 1.08 V, -40 C that fallback failed too, with 'timestep too small' at its first point, so the whole stage gave no figure there. The same deck's operating point converged with 2 ns steps, and also with a 1e10 or 1e9 ohm shunt. The fallback now takes 2 ns steps (``optran 1 1 1 2n 1u 0``). Taking the transient operating point at every corner (``optran 0 0 0 2n 1u 0``, the supplies switched on with the clock held low) was tried and dropped. In that state the p1 switches' boot capacitors are not charged, and when the clock starts vcm falls from 0.63 V to 0.50 V at tt and takes about 1 us to return, so every judged conversion of the steps run fell in the recovery. The first two conversions of each whole-stage run (five in cmsweep) are not judged. The startup bench ramps the supply from 0 V with the clock running.
 
 Whole-stage run time
 --------------------
@@ -36,7 +38,9 @@ A single inverter on each latch output let 20 fF of load move the trip point by 
 Output common-mode offset
 -------------------------
 
-The output common mode in amplify sits 43 mV (ss_hot) to 63 mV (ff_cold) above vcm in the cmsweep runs, beyond the 30 mV allowance of the headroom budget. Channel and bootstrap charge from the X reset, S1, S2, the p2a switches and the input switches all add to it, and the refresh and park switches pull the bias lines 10 mV to 50 mV off their DC values each cycle. The offset is not fixed yet. It stays inside the output window at every corner in the steps runs. The open_loop bench holds the outputs about vcm, not about the operating point in the stage. The gain falls towards the top of the window, so a one-off open_loop run at ss_hot with the levels carried on to vcm + 0.195 V gave 79.1 dB at vcm + 0.125 V, 77.4 dB at vcm + 0.165 V (the top of the swing there) and 74.5 dB at vcm + 0.195 V. The dc_gain row therefore holds with the offset at ss_hot, but with little margin. Stiffer park and refresh lines and a compensating dummy on X are the next steps.
+The output common mode in amplify sat 43 mV (ss_hot) to 63 mV (ff_cold) above vcm, beyond the 30 mV allowance of the headroom budget. A breakdown of one steps conversion at tt, read from the summing node, the CS1 tops, the CS2 bottoms and the outputs around each phase edge, put it in four parts of one sign, all electrons left by NMOS switches that open onto floating plates. The X reset and refresh switches at the p1a edge and the inverter's trip point against the refreshed level gave about 15 mV, the input switches opening onto the CS2 bottoms at p1 about 11 mV, the S1 halves opening onto the CS1 tops about 8 mV, and the refresh charge on the far plates of CB about 5 to 10 mV. Dummy bootstrap switches on the join and refresh switches made it worse (68 mV and 74 mV at tt), because a dummy that opens pulls its own bootstrap charge.
+
+The charge is now taken back by a 30 fF cap_cmim on each summing node whose other plate is driven by p2. A first version put 34 fF on the CS2 bottoms, driven by p2a, which did not add to the summing-node parasitic. It brought the offset to -1 mV at tt, but the CS2 bottoms follow the input common mode in sampling, so the capacitor carried a charge that followed it too, and the cmsweep shift rose to 13.3 mV at ff_cold. A review of that version also showed that p2a may rise before the input switches are off. The summing node sits at vcm in sampling, so a capacitor there carries no input common mode, and p2 rises after every input switch is off and falls after p2e. It adds 30 fF to the summing-node parasitic.
 
 Noise at ff_cold
 ----------------

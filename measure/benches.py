@@ -18,6 +18,12 @@ def steps(path, skip=2):
     waves = read(path, STAGE)
     found, judged = conversions(waves, skip)
     figures = {"residue_error_pct_fs": residue.worst(judged).error_pct_fs}
+    gain_error, offset = residue.fit(judged)
+    figures["offset_mv"] = 1e3 * offset
+    figures["gain_error_pct"] = 100 * gain_error
+    figures["offset_free_error_pct_fs"] = max(
+        100 * abs(c.residue - offset - c.ideal) / residue.FULL_SCALE for c in judged
+    )
     figures.update(clocking.worst_gaps(found[skip:]))
     figures["conversions"] = len(judged)
     return figures

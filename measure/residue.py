@@ -62,3 +62,14 @@ def worst(conversions):
     if not conversions:
         raise MeasureError("no conversion to judge")
     return max(conversions, key=lambda conversion: conversion.error_pct_fs)
+
+
+def fit(conversions):
+    """Gain error and offset of residue = (1 + gain_error) ideal + offset, by least squares."""
+    inside = [c for c in conversions if abs(c.ideal) <= FULL_SCALE / 2]
+    ideal = np.array([c.ideal for c in inside])
+    measured = np.array([c.residue for c in inside])
+    if len(inside) < 3 or np.ptp(ideal) < FULL_SCALE / 4:
+        raise MeasureError(f"{len(inside)} residues inside full scale are too few or too close to fit a gain")
+    slope, offset = np.polyfit(ideal, measured, 1)
+    return slope - 1, offset

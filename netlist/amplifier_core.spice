@@ -1,16 +1,16 @@
 .subckt cascode_inverter x out a b cn cp vbn vbp p1a p1ab vdd vss
 xm1 a gn vss vss sg13_lv_nmos w=40u l=0.5u ng=16
 + as=8.35p ad=7.6p ps=51.68u pd=46.08u
-* gm 0.85 mS and gm ro 15 at ss_hot with 0.2 V across it
-xm3 out cn a vss sg13_lv_nmos w=20u l=0.3u ng=8
-+ as=4.55p ad=3.8p ps=28.64u pd=23.04u
-* vdsat 0.14 V at ss_hot, small gate load for its booster
-xm4 out cp b vdd sg13_lv_pmos w=40u l=0.3u ng=16
+* gm 1.2 mS and gm ro 15 at ss_hot with 0.2 V across it
+xm3 out cn a vss sg13_lv_nmos w=40u l=0.3u ng=16
 + as=8.35p ad=7.6p ps=51.68u pd=46.08u
-* vdsat 0.15 V at ss_hot, gm ro 37 with 0.27 V across it
+* vdsat 0.14 V at ss_hot
+xm4 out cp b vdd sg13_lv_pmos w=80u l=0.3u ng=32
++ as=15.95p ad=15.2p ps=97.76u pd=92.16u
+* vdsat 0.16 V at ss_hot, gm ro 36 with 0.26 V across it
 xm2 b gp vdd vdd sg13_lv_pmos w=60u l=0.3u ng=12
 + as=12.9p ad=11.4p ps=75.16u pd=64.56u
-* gm 0.7 mS and gm ro 35 at ss_hot, small gate load at x
+* gm 1.1 mS and gm ro 24 at ss_hot, small gate load at x
 
 * split gates on level-shift capacitors
 xcbn x gn cap_cmim w=73u l=73u
@@ -21,7 +21,6 @@ xrp vbp gp p1a p1ab vdd vss bootstrap_switch w=5u cb=0.05p
 * 0.3 to 0.4 kohm at ss_cold, refresh time constant 6.5 ns with 0.25 kohm at x
 * The boot capacitor is kept small because it takes cb times the line voltage from
 * vbn or vbp every cycle.
-xwx x vss cparasitic c=20f
 .ends cascode_inverter
 
 .subckt booster_lower node drive vbpb vbnb vnodea vcasn p1a p1ab p2a p2ab vdd vss
@@ -66,8 +65,8 @@ xpark drive p1a vcasp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xstack x out a b cn cp vbn vbp p1a p1ab vdd vss cascode_inverter
 xlower a cn vbpb vbnb vnodea vcasn p1a p1ab p2a p2ab vdd vss booster_lower
 xupper b cp vbpb vbnb vnodeb vcasp p1a p1ab p2a p2ab vdd vss booster_upper
-xlimit out vss cap_cmim w=16.33u l=16.33u
-* 0.4 pF narrows the noise bandwidth, closed-loop time constant stays under 5 ns
+xlimit out vss cap_cmim w=32.66u l=32.66u
+* 1.6 pF narrows the noise bandwidth, loop crossover 31 MHz at ss_hot
 .ends amplifier_half
 
 .subckt amplifier_core xp xn outp outn vbn vbp vbnb vbpb vnodea vnodeb vcasn vcasp p1a p1ab p2a p2ab vdd vss

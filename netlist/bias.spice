@@ -11,20 +11,22 @@ xm10 pref pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 * 2 uA master for the sourcing mirrors
 
 * input gate levels
-xm11 vbn pref vdd vdd sg13_lv_pmos w=12.5u l=2u ng=1
-+ as=4.25p ad=4.25p ps=25.68u pd=25.68u
+xm11 vbn pref vdd vdd sg13_lv_pmos w=25u l=2u ng=2
++ as=8.5p ad=4.75p ps=51.36u pd=25.76u
+* Two fingers, because a single 25 um finger gave 7.2 uA at ss_hot, where two
+* fingers give 11.7 uA.
 xm12 vbn vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=2
 + as=1.7p ad=0.95p ps=11.36u pd=5.76u
-* two fingers of m1, 6.25 uA sets 50 uA in m1 and keeps the line stiff against
+* two fingers of m1, 12.5 uA sets 100 uA in m1 and keeps the line stiff against
 * the boot charge of the refresh switches
 
 * replica stack, so m2 carries what m1 carries
 xm13 stacka vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=2
 + as=1.7p ad=0.95p ps=11.36u pd=5.76u
-xm14 vbp vcasn stacka vss sg13_lv_nmos w=2.5u l=0.3u ng=1
-+ as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xm15 vbp vcasp stackb vdd sg13_lv_pmos w=5u l=0.3u ng=2
+xm14 vbp vcasn stacka vss sg13_lv_nmos w=5u l=0.3u ng=2
 + as=1.7p ad=0.95p ps=11.36u pd=5.76u
+xm15 vbp vcasp stackb vdd sg13_lv_pmos w=10u l=0.3u ng=4
++ as=2.65p ad=1.9p ps=17.12u pd=11.52u
 xm16 stackb vbp vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=2
 + as=2.55p ad=1.425p ps=16.36u pd=8.26u
 * m1, m3, m4 and m2 over 8

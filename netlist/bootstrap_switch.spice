@@ -41,7 +41,11 @@ xhold guard gate bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * gate of a 4 um switch falls in about 0.2 ns.
 xcascode gate vdd stack vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-xoff stack onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* The gate discharges into the phase line, not into vss. At closing onb falls
+* before the guard opens xpass, and a gate tied to vss floats in between and is
+* pulled 30 mV to 70 mV below vss by onb and the guard. Tied to the phase line it
+* follows the line as it rises.
+xoff stack onb on vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 
 .ends bootstrap_switch

@@ -1,4 +1,4 @@
-.subckt capacitor_array xp xn fp fn b1p b1n b2p b2n outp outn
+.subckt capacitor_array xp xn fp fn b1p b1n b2p b2n outp outn vss
 
 * units of 0.75 pf as four 0.1875 pf sub-units, area plus edge
 * cs1p
@@ -37,18 +37,30 @@ xcfn_2 xn outn cap_cmim w=11.13u l=11.13u
 xcfn_3 xn outn cap_cmim w=11.13u l=11.13u
 xcfn_4 xn outn cap_cmim w=11.13u l=11.13u
 
-* substrate wiring estimates
-* The array has no ground port, so plate and route loads go to node 0 (substrate)
-* until the drawn array is extracted.
-xwb1p b1p 0 cparasitic c=12f
-xwb1n b1n 0 cparasitic c=12f
-xwb2p b2p 0 cparasitic c=12f
-xwb2n b2n 0 cparasitic c=12f
-xwoutp outp 0 cparasitic c=12f
-xwoutn outn 0 cparasitic c=12f
-xwfp fp 0 cparasitic c=4f
-xwfn fn 0 cparasitic c=4f
-xwxp xp 0 cparasitic c=8f
-xwxn xn 0 cparasitic c=8f
+* ring of dummies, both plates grounded
+xdummy_1 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_2 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_3 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_4 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_5 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_6 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_7 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_8 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_9 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_10 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_11 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_12 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_13 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_14 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_15 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_16 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_17 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_18 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_19 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_20 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_21 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_22 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_23 vss vss cap_cmim w=11.13u l=11.13u
+xdummy_24 vss vss cap_cmim w=11.13u l=11.13u
 
 .ends capacitor_array

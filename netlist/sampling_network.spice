@@ -1,7 +1,7 @@
 .subckt sampling_network vinp vinn xp xn outp outn vcm vrefp vrefn selp selpb seln selnb selz selzb
 + p1 p1b p1a p1ab p2 p2b p2a p2ab vdd vss
 
-xarray xp xn fp fn b1p b1n b2p b2n outp outn capacitor_array
+xarray xp xn fp fn b1p b1n b2p b2n outp outn vss capacitor_array
 
 * input switches, p1
 * 0.2 kohm at ss_cold, tracking lag 0.15 ns
@@ -47,6 +47,15 @@ xdacpz vcm b1p selz selzb vdd vss bootstrap_switch w=4u cb=0.1p
 xdacnp vrefn b1n selp selpb vdd vss bootstrap_switch w=4u cb=0.1p
 xdacnn vrefp b1n seln selnb vdd vss bootstrap_switch w=4u cb=0.1p
 xdacnz vcm b1n selz selzb vdd vss bootstrap_switch w=4u cb=0.1p
+
+* common-mode charge compensation, p2
+* The switches that open onto floating plates leave electrons on the summing-node
+* island, which lifts the output common mode by about 45 mV per volt of vdd. The
+* rising p2 edge through 30 fF on each summing node takes most of that charge back.
+* The summing node sits at vcm in sampling, so the charge does not follow the input
+* common mode, and p2 falls only after p2e, when the next stage has taken the residue.
+xcompp xp p2 cap_cmim w=4.47u l=4.47u
+xcompn xn p2 cap_cmim w=4.47u l=4.47u
 
 * route to the amplifier inputs
 xwirep xp vss cparasitic c=20f

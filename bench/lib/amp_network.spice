@@ -1,14 +1,14 @@
 .subckt amp_network xp xn outp outn vcm loadnoise=1
 
-* sampling and feedback capacitors in amplify, 0.75 pF each
-xcs1p xp dacp cap_cmim w=22.36u l=22.36u
-xcs2p xp joinp cap_cmim w=22.36u l=22.36u
-xcfp xp outp cap_cmim w=22.36u l=22.36u
-xcs1n xn dacn cap_cmim w=22.36u l=22.36u
-xcs2n xn joinn cap_cmim w=22.36u l=22.36u
-xcfn xn outn cap_cmim w=22.36u l=22.36u
-xwxp xp vcm cparasitic c=100f
-xwxn xn vcm cparasitic c=100f
+* the stage's capacitor array in amplify, cs1 tops joined to the summing nodes
+xarray xp xn xp xn dacp dacn joinp joinn outp outn 0 capacitor_array
+
+* reset, dummy and join switches and the route on each summing node, and the
+* common-mode compensation capacitor, whose p2 plate is held in amplify
+xwxp xp vcm cparasitic c=40f
+xwxn xn vcm cparasitic c=40f
+xcompp xp 0 cap_cmim w=4.47u l=4.47u
+xcompn xn 0 cap_cmim w=4.47u l=4.47u
 
 * dac switches to the references and s2 joining the cs2 bottoms
 rdacp dacp vcm 300
