@@ -110,7 +110,8 @@ end
 * Amplifier and amplify-phase switches, as held on the next-stage capacitors. The density
 * is integrated here because onoise_total comes out orders too high over this span.
 noise v(xnetwork.heldbp,xnetwork.heldbn) vreference dec 20 1k 10g
-setplot noise1
+* the spectrum plot comes ahead of the integrated one
+setplot previous
 let density = onoise_spectrum^2
 let points = length(frequency)
 let output_total = 0

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level cut was built, with its cause and the fix. Figures come from schematic runs with ``signoff sim`` at the corner named.
+Each entry is a failure met while the stage was built, with its cause and the fix. Figures come from runs with ``signoff sim`` at the corner named, on the schematic unless the entry says the drawn core was extracted.
 
 Whole-stage operating point
 ---------------------------
@@ -45,17 +45,36 @@ The charge is now taken back by a 30 fF cap_cmim on each summing node whose othe
 Noise at ff_cold
 ----------------
 
-The noise figure at 85 C with the ff_cold process and capacitor corner is 0.1504 mV against 0.15 mV. The amplify-phase .noise term does not fall with more current, because the load and the feedback factor set the noise bandwidth. A 0.4 pF load on each inverter output narrows it, and a larger load would cost settling at ss_hot, where the time constant is already 4.8 ns. Raising CB from 8 pF to 10 pF would close the gap only with an X reset of 0.18 kohm or less, to keep the refresh time constant at 7 ns. This row stays open.
+The noise figure at 85 C with the ff_cold process and capacitor corner was 0.1504 mV against 0.15 mV, and the bench typed its capacitances, feedback factor and gains in. With every capacitance taken from the circuit at the corner (the array's units and loads, the level-shift capacitor, the amplifier's input through its held gates) and the held-node terms taken as transfers from a source in series with each held node, the schematic gave 0.1529 mV. The amplify-phase .noise had also integrated the gate-leakage noise of the floating held nodes from 1 kHz up, which a node that is refreshed every 100 ns does not see. The held nodes are now series sources in .noise too. The first operating point of the bench had the gates at the summing-node level, so the inverters pushed their excess current into vcm through the output inductors; the held levels are now taken from a second operating point.
+
+Raising the amplifier current by 1.25 and its output load from 0.4 pF to 0.6 pF gave 0.1513 mV. The amplify-phase noise goes about as gamma over beta C_L, so the load has to grow, and gm with it to keep the settling. Ten more variants were run (current 1.2 to 2 times, output load 1 pF to 1.8 pF, CB 10 pF, m1 length 0.4 um, m3 and m4 doubled). A single 25 um finger for the mirror device xm11 gave only 7.2 uA at ss_hot against 11.7 uA in two fingers, so the first variants ran at less current than intended. The amplifier current is now doubled (xm11 25 um in two fingers), with m3, m4 and their replicas doubled too. With 1.6 pF on each output the schematic gave 0.1448 mV at ff_cold and the extracted core and array 0.1461 mV, but the steps run at ss_hot on the extracted core missed the residue row (0.1008 % FS, the residue still moving 0.25 mV in the last 5 ns), where the schematic gave 0.048 % FS: the extracted summing-node parasitic (0.34 pF against 0.23 pF) lowers the feedback factor and slows the loop. With 1.2 pF the extracted core gives 0.0753 % FS at ss_hot and 0.1482 mV of noise at ff_cold; with 1.0 pF, 0.0643 % FS and 0.1494 mV. The design takes 1.2 pF. The stage's power went from 0.28 mW to about 0.40 mW.
 
 Common-mode sweep and start-up drift
 ------------------------------------
 
 The first cmsweep run at ss_cold gave a shift of 23.6 mV. The three input common modes were taken one after another, and the stage had not settled: its operating point had come from the transient fallback, with every bootstrap switch open because no boot capacitor was charged yet, and the output common mode rose from 0.44 V to 0.60 V over the first 650 ns. The bench now settles for five conversions and then takes the three levels in turn, four conversions each, so that any remaining drift reaches them alike. The same run then gave 4.2 mV at ss_cold.
 
-Gate stress of the booster park switch
---------------------------------------
+Gate stress of the bootstrapped switches
+----------------------------------------
 
-The steps run prints the largest gate-source or gate-drain voltage of every bootstrapped switch device. It is 1.045 vdd at tt, 1.012 vdd at ss_cold and 1.007 vdd at ss_hot in the run of the README, against 1. A per-switch printout of an earlier ss_cold run points at the switch that parks the M3 gate at vcasn in p1 (1.092 V at a vdd of 1.08 V). A 420 ns rerun of the same deck with the nodes of that switch saved shows its gate going 52 mV below vss as the switch opens, while the booster holds the M3 gate near 0.94 V (0.988 V across the device in that short run). When closed, the switch sees 0.91 V from gate to source. The excess in the full run is most likely the same undershoot with the M3 gate closer to vdd, but the full run did not save these nodes. The CF reset switches come next at 1.05 V. Damping the gate discharge of the bootstrap switch, or a clamp on the booster output, are the next steps. The row is open.
+The steps run's largest gate-source or gate-drain voltage of a bootstrapped switch device was 1.045 vdd at tt, 1.012 vdd at ss_cold and 1.007 vdd at ss_hot, against 1. At tt it was the CF reset switch closing in the first conversion with voutp still near vdd, at ss_cold the park switch of the M3 gate closing while cn sat at 1.04 V. In both the gate went 30 mV to 70 mV below vss as the switch closed, because onb falls before the guard turns the pass device on, and the gate is tied to nothing in between. The gate discharge device now has its source on the switch's own phase line instead of vss, so the gate follows the line. That took tt to 0.949 vdd in the same run. It makes the closing dips of the p1 and p1a switches shallower and those of the sel, p2 and p2a switches deeper.
+
+The steps bench printed the rule as one formula repeated for each switch. measure/stress.py now holds the switch table and reads the gate, terminals and inner nets of every switch from the raw file. It also prints the largest voltage across the nine other devices of each switch, which no row judges. That figure is 1.13 to 1.17 vdd at every corner, at closing, from the charge device against the top plate on the DAC switches, the start device against the bottom plate of the input switches (which goes 0.1 V to 0.19 V below vss) and the pass and hold devices against the gate.
+
+Open-loop gain against leakage
+------------------------------
+
+open_loop gave 70.0 dB at ff, 1.08 V, 85 C, against 76 dB. Its capacitor-held nodes were held by 1e9 H in series with their refreshed voltage, so at its 100 Hz test frequency each booster's 0.3 pF input was shunted by the leakage of its off refresh switch and gate, and the booster loop was lost. In the stage these nodes float for 50 ns only. Each held node is now a source in series with its capacitor, and the same amplifier gave 83.9 dB there. The settle bench prints the change of every held voltage over the settled part of one amplify phase at that crossing. It is largest at node B's booster input, 0.7 mV in 24 ns (1.4 mV over the phase), and the same run's residue moves by 0.0007 % FS over the last 4.5 ns of amplify. The dc_gain_fast_hot row holds the crossing.
+
+Extracted summing-node and top-plate loads
+------------------------------------------
+
+The drawn array's first extraction put 17 fF and 31 fF on xp and xn and 47 fF and 63 fF on fp and fn, against schematic estimates of 8 fF and 4 fF. In amplify fp and fn join the summing nodes, so the loads add to the summing-node parasitic that the noise row counts twice. Taking xn and fn up to TopMetal2 where they leave the array brought the islands to 63 fF (p) and 68 fF (n). Routes that reach 25 fF run beside the other side's plates and raise the couplings that the array row judges, so they were not taken.
+
+Inner nets of the extracted core
+--------------------------------
+
+The extracted core is flat, and signoff renames a probe of an inner net only where the core is instantiated at the top of the deck. Inside the stage (xstage.xamplify) the steps bench and measure/stress.py name the core's inner nets as the extracted netlist does (xsidep_xstack_gn), so the switch-stress figure reads them from the drawn core. local_loops and the input-capacitance half of the old noise bench built the amplifier from its schematic subcircuits; local_loops still does, so it judges the booster loops on the schematic.
 
 Noise integration in ngspice
 ----------------------------
@@ -67,8 +86,10 @@ Open items
 
 The block runs left these points open. None of them is judged by a row yet.
 
-- The capacitor array has no ground port, so its wire estimates go to the substrate node and its dummies cannot appear in the schematic. The drawn array needs one, which changes its port list.
 - At ss_cold the latch kickback pulls the grounded comparator bottom plates about 11 mV below vss for a few hundred picoseconds, so a tracking PMOS sees vdd + 11 mV from gate to drain. The comparator top plates rise about 27 mV above vdd when their hold switches open. The switch_stress row covers only the bootstrapped switches.
 - Each comparator draws about 60 fC a side from the stage input at the start of p1, when its bottom plates return from vss. It settles long before p1a, but it loads the input driver.
 - vcasn and the node A target share one bias branch, so charge pushed into vcasn by the park switches also moves the node A target.
 - p2 is high for about 50 ns and p1 for 46 ns to 48 ns, against about 47 ns each in the plan, because p2 is the delayed clock.
+- The nine devices of each bootstrapped switch other than the main one reach 1.13 to 1.17 vdd between gate and a terminal at closing (switch_stress_helper_ratio in the steps run). The gate discharge device sits at exactly vdd from gate to source while the switch is on.
+- The mismatch run of the whole stage is made at tt only. The joined-CS2 common-mode step against the CS2 to CF mismatch of the two sides is not run at 1.08 V or 1.32 V.
+- No run starts the stage with its clock stopped high.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. Each case is listed with the fix that the design carries and the bench or run that covers it. Where a case is not yet covered by a run, the table says so.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. A review of the first transistor-level cut added cases 15 to 21, and a review of the changes they brought, by one reviewer who had only the specification and the changed plan, added cases 22 to 26. Each case is listed with the fix that the design carries and the bench or run that covers it. Where a case is not yet covered by a run, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,63 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - moderate
      - The noise bench adds kT Cp/(2 C^2) with Cp taken from the circuit (about 0.37 pF) and the booster term for its 0.3 pF capacitors. CB was raised to 8 pF.
      - noise at every corner at 85 C. The row is missed at ff_cold (0.1504 mV) and stands in signoff/pending.
+   * - 15
+     - open_loop held the capacitor-held nodes through 1e9 H, so at its 100 Hz test frequency each booster input was shunted by the leakage of its off refresh switch. At ff, 1.08 V, 85 C it read 70.0 dB for an amplifier whose booster loops hold over the 50 ns amplify phase.
+     - serious
+     - Every capacitor-held node of open_loop and noise is a source in series with its capacitor at the refreshed voltage. The settle bench prints the droop of the held nodes over one amplify phase (1.4 mV at node B's booster input at that crossing).
+     - open_loop at ff_cold with vdd 1.08 V and 85 C, held by the project's dc_gain_fast_hot row; settle at the same crossing, run once.
+   * - 16
+     - At fs, 1.08 V, -40 C no operating-point method converged for the whole-stage decks, so the steps run gave no figure there.
+     - serious
+     - The transient fallback takes 2 ns steps instead of 10 ns. A transient operating point at every corner was tried and dropped, because the clock then starts on uncharged boot capacitors and vcm takes about 1 us to recover.
+     - steps at fs, 1.08 V, -40 C in the crossings run (make crossings).
+   * - 17
+     - The output common mode in amplify sat 43 mV to 63 mV above vcm, against the 30 mV allowance, and took about fifteen conversions to settle after the start.
+     - serious
+     - A 30 fF capacitor on each summing node, driven by p2, takes back the switch charge that lifted it. The open_loop window is vcm +- 0.155 V, the swing plus the allowance.
+     - cmsweep at every corner, held by the project's cm_offset row (30 mV) and the cm_shift row.
+   * - 18
+     - The noise bench typed in its unit capacitance, CB, the feedback factor and gm ro, and integrated the gate-leakage noise of floating held nodes from 1 kHz. With the capacitances of the bcs corner the row read higher than printed.
+     - moderate
+     - Every capacitance, the feedback factor and the residue gain come from the circuit at the corner, with the drawn core and array extracted; the held-node terms are transfers from a source in series with each held node. The amplifier current was doubled and its load raised to 1.6 pF.
+     - noise at every corner at 85 C (noise row), 0.1461 mV at ff_cold on the extracted core.
+   * - 19
+     - The residue_range figure comes from the sub-ADC's decisions alone, so the stage's own offset under mismatch is not in it.
+     - minor
+     - The range deck and the README say so. The row's description is in the locked limits file and is unchanged. The whole stage's offset and gain error over 40 samples come from make mc.
+     - make mc, recorded in the README.
+   * - 20
+     - The switch_stress row was missed (1.045 vdd at tt), from gates pulled below vss as the switches close.
+     - serious
+     - The gate discharge device of the bootstrapped switch has its source on its own phase line instead of vss.
+     - steps at every corner (switch_stress row).
+   * - 21
+     - The switch-stress part of the steps deck repeated one long formula for every switch.
+     - minor
+     - measure/stress.py holds the switch table and applies the rule once, with tests on synthetic raw files.
+     - tests/test_stress.py.
+   * - 22
+     - A compensation capacitor on the CS2 bottoms driven by p2a could see the edge while the input switches still conduct, because the timing budget allows p2a to lead p2 by up to 2 ns with a p1 to p2 gap of 0.8 ns.
+     - serious
+     - The capacitor is on the summing node and driven by p2, which rises after every input switch is off. The CS2-bottom version also made the cmsweep shift 13.3 mV at ff_cold, because the CS2 bottoms follow the input common mode.
+     - cmsweep at every corner; the amplify_gap row holds the p1 to p2 gap.
+   * - 23
+     - If the compensation edge falls before the next stage samples, a common-mode step is still settling when the residue is taken.
+     - moderate
+     - p2 falls after p2e, which the next_stage_lead row holds to 0.5 ns.
+     - next_stage_lead row at every corner.
+   * - 24
+     - The stated compensation was 54 mV at 1.2 V where it is about 50 mV, and its differential error depends on the mismatch of the two sides' capacitors.
+     - minor
+     - The figures are taken from runs. The mismatch of the compensation and array capacitors is in the whole-stage mismatch run.
+     - make mc at tt. Not run at 1.08 V or 1.32 V.
+   * - 25
+     - The gate discharge device now sees exactly vdd from gate to source while the switch is on, and the other devices of the switch are not in the stress figure.
+     - minor
+     - The steps run prints switch_stress_helper_ratio for the nine other devices. It is 1.13 to 1.17 vdd at closing and no row judges it; it is listed as an open item.
+     - steps at every corner, printed only.
+   * - 26
+     - A start with the clock held low hides what a real power-up shows.
+     - moderate
+     - The whole-stage decks keep the standard operating point with a 2 ns transient fallback, and the startup bench ramps the supply from 0 V with the clock running.
+     - startup at every corner (startup row). A start with the clock stopped high was not run.

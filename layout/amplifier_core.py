@@ -79,7 +79,7 @@ half_devices = [
 # plus, minus, side in um
 level_shift = {"cbp": ("x", "gp", 73), "cbn": ("x", "gn", 73)}
 half_caps = [
-    ("limit", "out", "vss", 32.66),
+    ("limit", "out", "vss", 28.28),
     ("upper_cs", "sense_upper", "far_upper", 14.14),
     ("lower_cs", "sense_lower", "far_lower", 14.14),
     ("slow", "cn", "vss", 5.16),

@@ -65,8 +65,8 @@ xpark drive p1a vcasp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xstack x out a b cn cp vbn vbp p1a p1ab vdd vss cascode_inverter
 xlower a cn vbpb vbnb vnodea vcasn p1a p1ab p2a p2ab vdd vss booster_lower
 xupper b cp vbpb vbnb vnodeb vcasp p1a p1ab p2a p2ab vdd vss booster_upper
-xlimit out vss cap_cmim w=32.66u l=32.66u
-* 1.6 pF narrows the noise bandwidth, loop crossover 31 MHz at ss_hot
+xlimit out vss cap_cmim w=28.28u l=28.28u
+* 1.2 pF narrows the noise bandwidth and keeps the settling at ss_hot
 .ends amplifier_half
 
 .subckt amplifier_core xp xn outp outn vbn vbp vbnb vbpb vnodea vnodeb vcasn vcasp p1a p1ab p2a p2ab vdd vss
