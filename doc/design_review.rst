@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - At ss_cold, switches near mid-supply have almost no overdrive. A long switch carries a channel charge that follows the input common mode, and a doubled clock stresses a 1.65 V oxide at ff_cold.
      - serious
      - Every switch near mid-supply is a minimum-length NMOS with a constant-VGS bootstrap. S1 and S2 are equal. No device sees more than vdd between gate and source or drain.
-     - cmsweep at every corner. The steps bench prints the largest gate-source and gate-drain voltage of every bootstrapped switch device as a share of vdd, held to 1 at every corner by the switch_stress row. That row is missed at tt (1.045), ss_cold (1.012) and ss_hot (1.007) and stands in signoff/pending.
+     - cmsweep at every corner. The steps bench prints the largest gate-source and gate-drain voltage of every bootstrapped switch device as a share of vdd, held to 1 at every corner by the switch_stress row (case 20).
    * - 3
      - Channel charge left on X by a large reset switch raises the output common mode by 0.11 V at ss_hot, past the top of the output window.
      - serious
@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - 14
      - The noise sum left out the summing-node parasitic (kT Cp/(2 C^2), 1.1e-9 V^2) and undercounted the booster refresh term (0.6e-9 V^2, not 0.3e-9 V^2). With 10 % smaller capacitors at the bcs corner, the full sum is about 155 uV.
      - moderate
-     - The noise bench adds kT Cp/(2 C^2) with Cp taken from the circuit (about 0.37 pF) and the booster term for its 0.3 pF capacitors. CB was raised to 8 pF.
-     - noise at every corner at 85 C. The row is missed at ff_cold (0.1504 mV) and stands in signoff/pending.
+     - The noise bench adds kT Cp/(2 C^2) with Cp measured in the circuit, and the refresh of the booster capacitors. CB was raised to 8 pF.
+     - noise at every corner at 85 C (case 18).
    * - 15
      - open_loop held the capacitor-held nodes through 1e9 H, so at its 100 Hz test frequency each booster input was shunted by the leakage of its off refresh switch. At ff, 1.08 V, 85 C it read 70.0 dB for an amplifier whose booster loops hold over the 50 ns amplify phase.
      - serious

@@ -55,6 +55,8 @@ def cmsweep(path, skip=2):
         "output_cm_shift_mv": 1e3 * shift,
         "output_cm_v": means[0.0],
         "output_cm_offset_mv": 1e3 * abs(means[0.0] - float(np.mean(waves["vdd"])) / 2),
+        # the inputs of the middle level sit at vcm when the stage samples
+        "output_cm_from_vcm_mv": 1e3 * abs(means[0.0] - input_cm[group == 0.0].mean()),
         "residue_error_pct_fs": residue.worst(judged).error_pct_fs,
     }
 
