@@ -76,6 +76,16 @@ Inner nets of the extracted core
 
 The extracted core is flat, and signoff renames a probe of an inner net only where the core is instantiated at the top of the deck. Inside the stage (xstage.xamplify) the steps bench and measure/stress.py name the core's inner nets as the extracted netlist does (xsidep_xstack_gn), so the switch-stress figure reads them from the drawn core. local_loops and the input-capacitance half of the old noise bench built the amplifier from its schematic subcircuits; local_loops still does, so it judges the booster loops on the schematic.
 
+vcm droop with the doubled amplifier
+------------------------------------
+
+The clean-clone run of commit 9f78dc1 missed the first form of the cm_offset row, which held the output common mode against vdd/2: 44 mV at ff_cold, where the cmsweep runs before the amplifier current was doubled gave 18 mV. In that run's steps raw file vcm falls from 0.69 V to 0.62 V during p1 at ff_cold and recovers in amplify, and at tt it moves between 0.589 V and 0.614 V. The inputs follow vcm, so the stage samples about 30 mV below vdd/2, and the output common mode sits 17 mV below vcm as sampled. The load is most likely the amplifier's output current, which the CF reset switches pass into vcm in p1 and which the doubled current made twice as large, but no run has broken it down. The cm_offset row now holds the output against vcm as sampled, as the headroom budget's allowance is stated, and the droop stands in signoff/pending. A stiffer vcm buffer or a larger reservoir is the fix in view.
+
+Misses at the crossings
+-----------------------
+
+The crossings run of the design of commit 9f78dc1 met every row at six of the eight crossings. At ff, 1.08 V, 85 C the steps residue error is 0.105 % FS with a gain error of -0.13 %, against 0.075 % FS at ss_hot, and at sf, 1.08 V, 85 C the switch stress reaches 1.058 vdd. Neither was broken down in this revision. Both stand in signoff/pending.
+
 Noise integration in ngspice
 ----------------------------
 
