@@ -32,7 +32,7 @@ cloadn outn 0 1.4p
 
 * Every capacitor-held node is held by a source in series with its capacitor, at the
 * voltage that the refresh leaves on it. In amplify these nodes float for 50 ns, and
-* leakage moves the 0.3 pF booster inputs by about 1.4 mV over the phase at ff, 1.08 V
+* leakage moves the 0.3 pF booster inputs by about 2.3 mV over the phase at ff, 1.08 V
 * and 85 C (settle bench). An inductor at a 100 Hz test frequency would let the same
 * leakage take the booster loop away and read that as lost gain. The source drops the
 * divider of CB against the gate of m1 or m2, about 0.1 dB.

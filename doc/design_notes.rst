@@ -64,7 +64,7 @@ The steps bench printed the rule as one formula repeated for each switch. measur
 Open-loop gain against leakage
 ------------------------------
 
-open_loop gave 70.0 dB at ff, 1.08 V, 85 C, against 76 dB. Its capacitor-held nodes were held by 1e9 H in series with their refreshed voltage, so at its 100 Hz test frequency each booster's 0.3 pF input was shunted by the leakage of its off refresh switch and gate, and the booster loop was lost. In the stage these nodes float for 50 ns only. Each held node is now a source in series with its capacitor, and the same amplifier gave 83.9 dB there. The settle bench prints the change of every held voltage over the settled part of one amplify phase at that crossing. It is largest at node B's booster input, 0.7 mV in 24 ns (1.4 mV over the phase), and the same run's residue moves by 0.0007 % FS over the last 4.5 ns of amplify. The dc_gain_fast_hot row holds the crossing.
+open_loop gave 70.0 dB at ff, 1.08 V, 85 C, against 76 dB. Its capacitor-held nodes were held by 1e9 H in series with their refreshed voltage, so at its 100 Hz test frequency each booster's 0.3 pF input was shunted by the leakage of its off refresh switch and gate, and the booster loop was lost. In the stage these nodes float for 50 ns only. Each held node is now a source in series with its capacitor, and the same amplifier gave 83.9 dB there. The settle bench prints the change of every held voltage over the settled part of one amplify phase at that crossing. It is largest at node B's booster input, 0.7 mV in 24 ns (1.4 mV over the phase), and the same run's residue moves by 0.0007 % FS over the last 4.5 ns of amplify. With the amplifier current doubled the schematic gives 1.2 mV in 24 ns and 0.0013 % FS. The dc_gain_fast_hot row holds the crossing.
 
 Extracted summing-node and top-plate loads
 ------------------------------------------

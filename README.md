@@ -52,7 +52,7 @@ Every figure below comes from one `.ci/run` of commit 7accc63 in a clean clone w
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the .noise of the amplify phase to the sampled kT/C terms: 1.5 kT/C of the sampling phase, the summing-node parasitic, and the refresh of every capacitor-held node of the amplifier through its transfer to the output. Every capacitance, the feedback factor and the residue gain in those terms are measured in the circuit at the corner. The residue_range figure (stretch) is computed from the sub-ADC's decisions alone, so the stage's own offset under mismatch (the inverters' input offset over beta and the switch charge) is not in it; the whole-stage mismatch run below gives that offset. The planted faults (tests/faults) were caught in the same run: both circuit faults by function_typical and the layout fault, a summing-node route run over the other side's output in the array, by the array's residue_error row.
 
-open_loop holds every capacitor-held node of the amplifier (the split gates on CB and the booster inputs) with a source in series with its capacitor, at the voltage that the refresh leaves on it. In the stage these nodes float for the 50 ns of amplify. With an inductor in place of the source, at the bench's 100 Hz test frequency the leakage of the off refresh switches shunts the 0.3 pF booster inputs at ff and 85 C and reads as lost gain (70.0 dB). The settle bench, run once at ff, 1.08 V, 85 C, shows the held voltages move by at most 0.7 mV in the settled 24 ns of an amplify phase (node B's booster input), while the residue moves by 0.0007 % FS over the last 4.5 ns. The window covers vcm ± 0.155 V about the bias's dc level of vcm, the swing plus the 30 mV allowed for the output common mode.
+open_loop holds every capacitor-held node of the amplifier (the split gates on CB and the booster inputs) with a source in series with its capacitor, at the voltage that the refresh leaves on it. In the stage these nodes float for the 50 ns of amplify. With an inductor in place of the source, at the bench's 100 Hz test frequency the leakage of the off refresh switches shunts the 0.3 pF booster inputs at ff and 85 C and reads as lost gain (70.0 dB). The settle bench, run once on the schematic at ff, 1.08 V, 85 C (its probes of the core's inner nets are built in a loop, which signoff does not rename for the extracted core), shows the held voltages move by at most 1.2 mV in the settled 24 ns of an amplify phase (node B's booster input, 2.3 mV over the phase), while the residue moves by 0.0013 % FS over the last 4.5 ns. The window covers vcm ± 0.155 V about the bias's dc level of vcm, the swing plus the 30 mV allowed for the output common mode.
 
 The output common mode is held against vcm as the stage samples it (cm_offset). vcm itself does not hold vdd/2 through a cycle: at ff_cold it falls from 0.69 V to 0.62 V during p1 and recovers in amplify (steps run at ff_cold). The likely load is the doubled amplifier's output current, which the CF reset switches pass into vcm in p1, but no run has broken it down. The stage therefore samples about 30 mV below vdd/2, and the output common mode sits 44 mV below vdd/2 (cmsweep's output_cm_offset_mv; 17 mV at ss_cold, under 4 mV at tt and ss_hot). There the lower output reaches about 16 mV below the bottom of the window that open_loop tests. This is open and stands in signoff/pending; a stiffer vcm buffer is the fix in view.
 
