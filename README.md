@@ -22,7 +22,7 @@ The amplifier core (both inverters, their boosters and level-shift capacitors) a
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 7accc63 in a clean clone with an empty HOME, on this machine's eight cores. In that run the amplifier core and the capacitor array are extracted from their layouts (capacitance only), and the other blocks are schematic netlists with estimated wire loads. The Python model is not built. The worst corner is named, and the other corners are in the run's spec/values.csv.
+Every figure below comes from one `.ci/run` of commit 7accc63 in a clean clone with an empty HOME, on this machine's eight cores (signoff ended SIGNOFF PASS for both drawn blocks and SIGNOFF OPEN for the stage, with only model_agreement open). In that run the amplifier core and the capacitor array are extracted from their layouts (capacitance only), and the other blocks are schematic netlists with estimated wire loads. The Python model is not built. The worst corner is named, and the other corners are in the run's spec/values.csv.
 
 | Row | Netlist | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|---|
@@ -105,21 +105,20 @@ The array bench measures the capacitance matrix of the extracted array by AC ana
 
 ## Run time
 
-report.json gives the seconds of each check, not of each bench, so the table below gives the wall time of each ngspice run, read from its run folder, in the clean-clone `.ci/run` of commit 9f78dc1. Other simulations shared the eight cores during that run (load about 10), so every time is longer than on an idle machine.
+report.json gives the seconds of each check, not of each bench, so the table below gives the wall time of each ngspice run, read from its run folder, in the clean-clone `.ci/run` of commit 7accc63, which had the eight cores to itself.
 
 | Bench | Runs | Wall time of all runs | Longest run |
 |---|---|---|---|
-| cmsweep | 4 | 99 min | 27 min (ff_cold) |
-| startup | 4 | 75 min | 20 min (tt) |
-| ramp | 4 | 67 min | 19 min (ff_cold) |
-| steps | 4 | 67 min | 18 min (ff_cold) |
-| offset | 40 | 47 min | 1.5 min |
-| range | 40 | 30 min | 1.0 min |
-| power | 1 | 8 min | 8 min |
-| noise, open_loop, loop_gain, local_loops | 17 | 9 min | 1.1 min |
-| planted faults (ramp at tt, twice) | 2 | @@FAULTS@@ | |
+| cmsweep | 4 | 73 min | 20 min (ff_cold) |
+| startup | 4 | 64 min | 17 min (tt) |
+| ramp | 4 | 58 min | 16 min (ff_cold) |
+| steps | 4 | 48 min | 13 min (ff_cold) |
+| offset | 40 | 37 min | 1.2 min |
+| range | 40 | 26 min | 0.7 min |
+| power | 1 | 7 min | 7 min |
+| noise, open_loop, loop_gain, local_loops | 17 | 6 min | 0.7 min |
 
-The culvane configuration's spec check took 54 min of that run, the two drawn blocks' configurations about 2 min each (DRC 28 s and 21 s, LVS and extraction a few seconds). The aim of 30 minutes is not met. The four whole-stage benches take about 308 of the 410 minutes, and the longest single run (cmsweep at ff_cold, 17 conversions) sets a floor near 20 minutes even on an idle machine. Doubling the amplifier current and drawing the core made every whole-stage run longer than in the previous revision, where steps at tt took 6.2 CPU minutes. Shorter whole-stage decks (fewer settling conversions in cmsweep, one ramp deck for the two circuit faults) are the next step; none is made yet.
+The culvane configuration's spec check took 43 min (2589 s), and each drawn block's configuration about 1.5 min (DRC 28 s and 21 s, LVS and extraction a few seconds), before the two planted circuit faults, which rerun the ramp at tt. The aim of 30 minutes is not met. The four long whole-stage benches take 243 of the 319 minutes of simulation, and the longest single run (cmsweep at ff_cold, 17 conversions) sets a floor of 20 minutes. Doubling the amplifier current and drawing the core made every whole-stage run longer than in the previous revision, where steps at tt took 6.2 CPU minutes. Shorter whole-stage decks (fewer settling conversions in cmsweep, a shorter deck for the two circuit faults) are the next step; none is made yet.
 
 ## Use
 
