@@ -50,7 +50,7 @@ Every figure below comes from one `.ci/run` of commit 7accc63 in a clean clone w
 | dc_gain (amplifier_core configuration) | extracted | ≥ 76 dB | 80.6 dB | ss_hot | met |
 | residue_error (capacitor_array configuration, array) | extracted | ≤ 0.1 % FS | 0.057 % FS, 40 samples | tt | met |
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the .noise of the amplify phase to the sampled kT/C terms: 1.5 kT/C of the sampling phase, the summing-node parasitic, and the refresh of every capacitor-held node of the amplifier through its transfer to the output. Every capacitance, the feedback factor and the residue gain in those terms are measured in the circuit at the corner. The residue_range figure (stretch) is computed from the sub-ADC's decisions alone, so the stage's own offset under mismatch (the inverters' input offset over beta and the switch charge) is not in it; the whole-stage mismatch run below gives that offset. The planted faults (tests/faults) were caught in the same run: both circuit faults by function_typical and the layout fault, a summing-node route run over the other side's output in the array, by the array's residue_error row.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the .noise of the amplify phase to the sampled kT/C terms: 1.5 kT/C of the sampling phase, the summing-node parasitic, and the refresh of every capacitor-held node of the amplifier through its transfer to the output. Every capacitance, the feedback factor and the residue gain in those terms are measured in the circuit at the corner. The residue_range figure (stretch) is computed from the sub-ADC's decisions alone, so the stage's own offset under mismatch (the inverters' input offset over beta and the switch charge) is not in it; the whole-stage mismatch run below gives that offset. The planted layout fault, a summing-node route run over the other side's output in the array, was caught in the same run by the array's residue_error row. The two planted circuit faults (tests/faults), which rerun the ramp at tt, had not finished in that run when this page was written; in the run of a50c2bb both were caught by function_typical.
 
 open_loop holds every capacitor-held node of the amplifier (the split gates on CB and the booster inputs) with a source in series with its capacitor, at the voltage that the refresh leaves on it. In the stage these nodes float for the 50 ns of amplify. With an inductor in place of the source, at the bench's 100 Hz test frequency the leakage of the off refresh switches shunts the 0.3 pF booster inputs at ff and 85 C and reads as lost gain (70.0 dB). The settle bench, run once on the schematic at ff, 1.08 V, 85 C (its probes of the core's inner nets are built in a loop, which signoff does not rename for the extracted core), shows the held voltages move by at most 1.2 mV in the settled 24 ns of an amplify phase (node B's booster input, 2.3 mV over the phase), while the residue moves by 0.0013 % FS over the last 4.5 ns. The window covers vcm ± 0.155 V about the bias's dc level of vcm, the swing plus the 30 mV allowed for the output common mode.
 
