@@ -8,11 +8,11 @@ culvane cmsweep: output common mode against input common mode
 vsupply supply 0 {vdd}
 vbench vddb 0 {vdd}
 
-* four conversions (d = 0, +1, -1, 0) at each of the input common modes vcm - 0.1 V, vcm and vcm + 0.1 V,
+* two conversions (d = +1, then -1) at each of the input common modes vcm - 0.1 V, vcm and vcm + 0.1 V,
 * taken in turn so that a slow drift of the stage reaches the three levels alike
-* conversions 0 to 4 settle the stage and are not judged
-.param d0=0 d1=0.1 d2=-0.1 d3=0.15 d4=0 d5=0 d6=0 d7=0 d8=0.15 d9=0.15 d10=0.15 d11=-0.15 d12=-0.15 d13=-0.15 d14=0 d15=0 d16=0
-.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=-0.1 c6=0 c7=0.1 c8=-0.1 c9=0 c10=0.1 c11=-0.1 c12=0 c13=0.1 c14=-0.1 c15=0 c16=0.1
+* conversions 0 to 2 settle the stage and are not judged
+.param d0=0 d1=0.1 d2=-0.1 d3=0.15 d4=0.15 d5=0.15 d6=-0.15 d7=-0.15 d8=-0.15
+.param c0=0 c1=0 c2=0 c3=-0.1 c4=0 c5=0.1 c6=-0.1 c7=0 c8=0.1
 vinpoffset inpoffset 0 pwl(0n {c0+d0/2}
 + 105n {c0+d0/2} 105.1n {c1+d1/2}
 + 205n {c1+d1/2} 205.1n {c2+d2/2}
@@ -21,15 +21,7 @@ vinpoffset inpoffset 0 pwl(0n {c0+d0/2}
 + 505n {c4+d4/2} 505.1n {c5+d5/2}
 + 605n {c5+d5/2} 605.1n {c6+d6/2}
 + 705n {c6+d6/2} 705.1n {c7+d7/2}
-+ 805n {c7+d7/2} 805.1n {c8+d8/2}
-+ 905n {c8+d8/2} 905.1n {c9+d9/2}
-+ 1005n {c9+d9/2} 1005.1n {c10+d10/2}
-+ 1105n {c10+d10/2} 1105.1n {c11+d11/2}
-+ 1205n {c11+d11/2} 1205.1n {c12+d12/2}
-+ 1305n {c12+d12/2} 1305.1n {c13+d13/2}
-+ 1405n {c13+d13/2} 1405.1n {c14+d14/2}
-+ 1505n {c14+d14/2} 1505.1n {c15+d15/2}
-+ 1605n {c15+d15/2} 1605.1n {c16+d16/2} )
++ 805n {c7+d7/2} 805.1n {c8+d8/2} )
 vinnoffset innoffset 0 pwl(0n {c0-d0/2}
 + 105n {c0-d0/2} 105.1n {c1-d1/2}
 + 205n {c1-d1/2} 205.1n {c2-d2/2}
@@ -38,15 +30,7 @@ vinnoffset innoffset 0 pwl(0n {c0-d0/2}
 + 505n {c4-d4/2} 505.1n {c5-d5/2}
 + 605n {c5-d5/2} 605.1n {c6-d6/2}
 + 705n {c6-d6/2} 705.1n {c7-d7/2}
-+ 805n {c7-d7/2} 805.1n {c8-d8/2}
-+ 905n {c8-d8/2} 905.1n {c9-d9/2}
-+ 1005n {c9-d9/2} 1005.1n {c10-d10/2}
-+ 1105n {c10-d10/2} 1105.1n {c11-d11/2}
-+ 1205n {c11-d11/2} 1205.1n {c12-d12/2}
-+ 1305n {c12-d12/2} 1305.1n {c13-d13/2}
-+ 1405n {c13-d13/2} 1405.1n {c14-d14/2}
-+ 1505n {c14-d14/2} 1505.1n {c15-d15/2}
-+ 1605n {c15-d15/2} 1605.1n {c16-d16/2} )
++ 805n {c7-d7/2} 805.1n {c8-d8/2} )
 
 .control
 set num_threads=1
@@ -55,7 +39,7 @@ save vdd vinp vinn voutp voutn vrefp vrefn dp dn p2e xstage.p1 xstage.p1a xstage
 * switched on with the clock held low for 1 us. Its 2 ns step converges at fs, 1.08 V,
 * -40 C, where 10 ns steps did not.
 optran 1 1 1 2n 1u 0
-tran 0.5n 1715n
+tran 0.5n 915n
 let p1 = v(xstage.p1)
 let p1a = v(xstage.p1a)
 let p2 = v(xstage.p2)

@@ -69,9 +69,9 @@ end
 setplot const
 destroy all
 
-* binary search, ten conversions
+* binary search, eight conversions, 0.3 mV steps at the end
 let step = 0
-while step lt 10
+while step lt 8
   let middle = ($lower + $upper)/2
   set middlevalue = "$&middle"
   let half = middle/2

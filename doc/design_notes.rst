@@ -15,6 +15,8 @@ Whole-stage run time
 
 The first steps run at tt took 21 minutes of CPU for 1 us of simulated time with a 20 ps step limit (53,840 time points). The 20 ps limit was dropped for a 0.5 ns print step, and the next stage's bottom-plate phase comes from a bench pulse instead of a second clock generator. The same run then took 6.3 minutes, and the eight residues agreed with the 20 ps run within 6 uV.
 
+With the amplifier doubled and the core extracted, a power run at tt (seven conversions) took 7 minutes alone, 86 % of it in device evaluation: 5,940 accepted and 1,900 rejected time points, 3.6 Newton iterations each, and about 720 time points a conversion, most of them in the few nanoseconds after each clock edge. The extracted core splits every finger into its own device (264 MOS devices against 108 in the schematic). Looser tolerances were tried on the steps run. reltol 3e-4 took 426 s at tt against 562 s at 1e-4 and matched it within 0.0005 % FS at tt and ss_hot, but at ss_cold it gave 0.112 % FS where 1e-4 gave 0.080 % FS. At ss_hot a 2 ns step limit moved the figure from 0.075 % FS to 0.070 % FS, and reltol 3e-4 with trtol 10 and the 2 ns limit to 0.063 % FS. Every whole-stage deck keeps reltol 1e-4 and the 0.5 ns step. The run time was cut instead by shortening the common-mode sweep from 17 conversions to 9 (two at each input common mode after three settling conversions, which the stiffer node-target legs allow), by aiming the two planted circuit faults at a row of the seven-conversion power run instead of the fourteen-conversion ramp, and by ending the comparator's binary search after eight steps (0.3 mV) instead of ten.
+
 Bootstrap switch gate stress
 ----------------------------
 
@@ -76,10 +78,12 @@ Inner nets of the extracted core
 
 The extracted core is flat, and signoff renames a probe of an inner net only where the core is instantiated at the top of the deck. Inside the stage (xstage.xamplify) the steps bench and measure/stress.py name the core's inner nets as the extracted netlist does (xsidep_xstack_gn), so the switch-stress figure reads them from the drawn core. local_loops and the input-capacitance half of the old noise bench built the amplifier from its schematic subcircuits; local_loops still does, so it judges the booster loops on the schematic.
 
-vcm droop with the doubled amplifier
-------------------------------------
+Drift of the node-target lines
+------------------------------
 
-The clean-clone run of commit 9f78dc1 missed the first form of the cm_offset row, which held the output common mode against vdd/2: 44 mV at ff_cold, where the cmsweep runs before the amplifier current was doubled gave 18 mV. In that run's steps raw file vcm falls from 0.69 V to 0.62 V during p1 at ff_cold and recovers in amplify, and at tt it moves between 0.589 V and 0.614 V. The inputs follow vcm, so the stage samples about 30 mV below vdd/2, and the output common mode sits 17 mV below vcm as sampled. The load is most likely the amplifier's output current, which the CF reset switches pass into vcm in p1 and which the doubled current made twice as large, but no run has broken it down. The cm_offset row now holds the output against vcm as sampled, as the headroom budget's allowance is stated, and the droop stands in signoff/pending. A stiffer vcm buffer or a larger reservoir is the fix in view.
+The clean-clone run of commit 9f78dc1 missed the first form of the cm_offset row, which held the output common mode against vdd/2: 44 mV at ff_cold. In that run's steps raw file vcm fell from 0.69 V to 0.62 V during p1 at ff_cold and recovered in amplify. A power run at ff_cold with a 0 V source in each branch that vcm feeds (13 conversions, schematic bias, extracted core and array) broke it down. The CF reset switches carried 0.9 pC out of vcm in p1 of conversion 3 and 3.6 pC in conversion 6, and the amplifier outputs sank it: the NMOS halves of the inverters were getting stronger from one conversion to the next. Over the 13 conversions the node-A target vnodea rose from 0.251 V to 0.336 V, vcasn from 0.655 V to 0.760 V, the node-B target vnodeb from 1.176 V to 1.219 V (0.1 V from vdd) and vcasp from 0.737 V to 0.808 V, while vbn, vbpb and vbnb moved by less than 7 mV. Each of these lines was a 2 uA leg, with 100 kohm of rppd under vnodea and over vnodeb. Every cycle the park switches of the cascode gates and the far plates of the booster input capacitors return to them the charge of the amplify phase, about 85 fC, and a 2 uA leg integrates that into tens of millivolts. The same drift was the slow start of the output common mode (about fifteen conversions) that cmsweep had been skipping.
+
+The four legs now carry 20 uA, with 10 kohm of rppd and the diode devices ten times wider in fingers as wide as those of m3 and m4. The same power run at ff_cold then shows vnodea moving from 0.216 V to 0.226 V within three conversions and staying there, vcm between 0.657 V and 0.666 V (vdd/2 is 0.66 V), and the output common mode in amplify 13 mV above vcm. At tt vcm stays within 0.603 V to 0.607 V. The CF reset switches now carry about 0.5 pC into vcm in p1 at ff_cold, which the buffer's 40 uA sink absorbs. The bias draws 36 uA more, about 0.04 mW at 1.2 V.
 
 Misses at the crossings
 -----------------------
@@ -98,7 +102,7 @@ The block runs left these points open. None of them is judged by a row yet.
 
 - At ss_cold the latch kickback pulls the grounded comparator bottom plates about 11 mV below vss for a few hundred picoseconds, so a tracking PMOS sees vdd + 11 mV from gate to drain. The comparator top plates rise about 27 mV above vdd when their hold switches open. The switch_stress row covers only the bootstrapped switches.
 - Each comparator draws about 60 fC a side from the stage input at the start of p1, when its bottom plates return from vss. It settles long before p1a, but it loads the input driver.
-- vcasn and the node A target share one bias branch, so charge pushed into vcasn by the park switches also moves the node A target.
+- vcasn and the node A target still share one bias leg, so charge pushed into vcasn by the park switches moves the node A target by a few millivolts.
 - p2 is high for about 50 ns and p1 for 46 ns to 48 ns, against about 47 ns each in the plan, because p2 is the delayed clock.
 - The nine devices of each bootstrapped switch other than the main one reach 1.13 to 1.17 vdd between gate and a terminal at closing (switch_stress_helper_ratio in the steps run). The gate discharge device sits at exactly vdd from gate to source while the switch is on.
 - The mismatch run of the whole stage is made at tt only. The joined-CS2 common-mode step against the CS2 to CF mismatch of the two sides is not run at 1.08 V or 1.32 V.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. A review of the first transistor-level cut added cases 15 to 21, and a review of the changes they brought, by one reviewer who had only the specification and the changed plan, added cases 22 to 26. Each case is listed with the fix that the design carries and the bench or run that covers it. Where a case is not yet covered by a run, the table says so.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. A review of the first transistor-level cut added cases 15 to 21, and a review of the changes they brought, by one reviewer who had only the specification and the changed plan, added cases 22 to 26. A review of the 20 uA node-target legs of the bias, held the same way, added cases 27 to 35. Each case is listed with the fix that the design carries and the bench or run that covers it. Where a case is not yet covered by a run, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,48 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - moderate
      - The whole-stage decks keep the standard operating point with a 2 ns transient fallback, and the startup bench ramps the supply from 0 V with the clock running.
      - startup at every corner (startup row). A start with the clock stopped high was not run.
+   * - 27
+     - The node-target and park lines still sit about 10 mV off target, because the amplify-phase charge of about 85 fC a cycle leaves through 10 kohm.
+     - moderate
+     - Kept. The booster holds node A at the level its capacitor was refreshed to, so a 10 mV offset moves the node, not the gain, and stays inside the 30 mV headroom allowance. A follower on each line is the next step if a corner needs it.
+     - power run at ff_cold (vnodea 0.216 V to 0.226 V in three conversions), steps and open_loop at every corner.
+   * - 28
+     - vnodea and vdd - vnodeb are a current times an rppd resistor, so they follow the resistor corners and narrow the output window at ss, 1.08 V, 85 C with high rppd.
+     - serious
+     - The legs keep the same voltage across the same rppd as before, so the window moves exactly as it did. The locked corners carry wcs resistors at ss (ss_cold, ss_hot) and bcs at ff, and the crossings add ss with bcs and ff with wcs.
+     - open_loop (dc_gain) and steps at ss_hot and ss_cold, crossings slow_fast_passives and fast_slow_passives.
+   * - 29
+     - Resistor and mirror noise on the lines reaches the input divided by about 4 beta gm1 ro1.
+     - minor
+     - One vnodea leg and one vnodeb leg serve both halves, so their noise is common to the two sides and cancels in the differential residue to the extent that the sides match.
+     - noise at every corner at 85 C (does not include a mismatch of the two sides).
+   * - 30
+     - The plan's change note said four legs and 36 uA. A reviewer counting four legs at 18 uA more each found 72 uA.
+     - minor
+     - There are two legs (vcasn with vnodea, vcasp with vnodeb), so the bias draws 36 uA more, about 0.04 mW at 1.2 V.
+     - power at tt (power row).
+   * - 31
+     - Start-up with a 1 us supply ramp at ss, -40 C: the legs conduct late in the ramp.
+     - none
+     - No self-biased loop is added, and each line settles in a few nanoseconds once its leg conducts.
+     - startup at every corner (startup row).
+   * - 32
+     - Mirror headroom at 1.08 V and unequal drain voltages of the mirror outputs unbalance the two legs, and an imbalance of the inverters in p1 loads vcm.
+     - moderate
+     - Plain mirrors. The bias operating point gives vnodea 0.199 V, 0.199 V and 0.205 V and vdd - vnodeb 0.207 V, 0.205 V and 0.213 V at ss_cold, ff_cold and tt. At ff_cold the CF reset switches now pass about 0.5 pC a cycle into vcm, which the buffer absorbs.
+     - cmsweep at every corner (cm_offset), power run at ff_cold with the vcm branches split.
+   * - 33
+     - The 30 fF compensation capacitors inject 30 fF times vdd, which follows the supply while the switch charge they cancel does not, and their mismatch turns into a differential offset.
+     - moderate
+     - Each capacitor is its own instance, so the kit draws its mismatch. The supply dependence is judged at 1.08 V and 1.32 V by the cm_offset row.
+     - cmsweep at every corner (cm_offset); the stage offset over 40 mismatch samples in make mc (see the README for the state of that run).
+   * - 34
+     - Discharging the bootstrap gates into their own phase line slows the p1a falling edge.
+     - moderate
+     - The clock rows of the steps run hold the p1a lead over p1 to at least 0.5 ns at every corner, with every bootstrap switch attached.
+     - steps at every corner (early_sample_lead).
+   * - 35
+     - The stability budget and the level-shift capacitor sizes were not redone for the doubled current and the 1.2 pF output load.
+     - minor
+     - The loop is simulated with the extracted core and the next-stage load instead.
+     - loop_gain at every corner (phase_margin), local_loops at every corner.

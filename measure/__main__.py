@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches, stress
+from . import benches
 from .waves import MeasureError
 
 
@@ -19,8 +19,6 @@ def main():
     options = {k: v for k, v in vars(arguments).items() if k not in ("bench", "raw") and v is not None}
     try:
         figures = getattr(benches, arguments.bench)(raw, **options)
-        if arguments.bench == "steps":
-            figures.update(stress.figures(raw))
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1

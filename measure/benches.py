@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import clocking, residue
+from . import clocking, residue, stress
 from .power import average_power
 from .waves import MeasureError, read
 
@@ -26,6 +26,8 @@ def steps(path, skip=2):
     )
     figures.update(clocking.worst_gaps(found[skip:]))
     figures["conversions"] = len(judged)
+    # the skipped conversions follow the deck's start, so stress is judged from the first judged sampling phase on
+    figures.update(stress.figures(path, start=found[skip - 1].p1_rise if skip else 0.0))
     return figures
 
 
@@ -66,10 +68,15 @@ def startup(path, after=1e-6, count=10):
     found = clocking.cycles(waves, start=after)
     if len(found) < count:
         raise MeasureError(f"only {len(found)} conversions after {after * 1e9:.0f} ns, {count} needed")
-    return {"residue_error_pct_fs": residue.convert(waves, found[count - 1]).error_pct_fs}
+    figures = {"residue_error_pct_fs": residue.convert(waves, found[count - 1]).error_pct_fs}
+    figures.update(stress.figures(path))
+    return figures
 
 
 def power(path, iref=10e-6, skip=2):
-    waves = read(path, ("vdd", "idd") + clocking.PHASES)
-    found = clocking.cycles(waves)[skip:]
-    return {"power_mw": 1e3 * average_power(waves, found, iref)}
+    waves = read(path, STAGE + ("idd",))
+    found, judged = conversions(waves, skip)
+    return {
+        "power_mw": 1e3 * average_power(waves, found[skip:], iref),
+        "residue_error_pct_fs": residue.worst(judged).error_pct_fs,
+    }

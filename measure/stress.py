@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waves import MeasureError, read
+from .waves import MeasureError, Waves, read
 
 # devices of bootstrap_switch: gate, then the two channel terminals
 DEVICES = {
@@ -113,8 +113,14 @@ def worst(waves, devices, switches=SWITCHES):
     return found
 
 
-def figures(path):
+def figures(path, start=0.0):
+    """Stress figures of the part of the run from start on."""
     waves = read(path, vectors(DEVICES))
+    if start > 0:
+        kept = waves.time >= start
+        if np.count_nonzero(kept) < 2:
+            raise MeasureError(f"nothing left to judge after {start * 1e9:.1f} ns")
+        waves = Waves(waves.time[kept], {name: wave[kept] for name, wave in waves.signals.items()})
     return {
         "switch_stress_ratio": worst(waves, MAIN).ratio,
         "switch_stress_helper_ratio": worst(waves, HELPERS).ratio,

@@ -2,7 +2,6 @@ import re
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 
 class MeasureError(Exception):
@@ -55,23 +54,48 @@ class Waves:
         return np.trapezoid(wave, time) / (stop - start)
 
 
+def _header(data, path):
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    fields, variables = {}, []
+    lines = data[:marker].decode("ascii", errors="replace").splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            variables = [entry.split() for entry in lines[number + 1:]]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} has no readable variable or point count") from None
+    if "complex" in fields.get("Flags", "") or "real" not in fields.get("Flags", ""):
+        raise MeasureError(f"{path} does not hold real data")
+    if len(variables) != count or any(len(entry) < 3 or entry[0] != str(index) for index, entry in enumerate(variables)):
+        raise MeasureError(f"{path} lists {len(variables)} variables against {count}")
+    return [entry[1] for entry in variables], points, marker + len(b"Binary:\n")
+
+
 def read(path, names):
+    """Signals of a binary transient raw file as ngspice writes it."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no raw file at {path}")
-    try:
-        raw = RawRead(str(path), dialect="ngspice", verbose=False)
-        traces = {_plain(name): name for name in raw.get_trace_names()}
-        if "time" not in traces:
-            raise MeasureError(f"{path} has no time axis")
-        time = np.real(raw.get_trace(traces["time"]).get_wave())
-        signals = {}
-        for name in names:
-            if name not in traces:
-                raise MeasureError(f"{path} has no signal {name}")
-            signals[name] = np.real(raw.get_trace(traces[name]).get_wave())
-    except MeasureError:
-        raise
-    except Exception as error:
-        raise MeasureError(f"{path} cannot be read: {error}") from error
-    return Waves(time, signals)
+    data = path.read_bytes()
+    variables, points, offset = _header(data, path)
+    size = len(variables) * points * 8
+    if len(data) - offset != size:
+        raise MeasureError(f"{path} holds {len(data) - offset} bytes of data against {size}")
+    table = np.frombuffer(data, dtype="<f8", count=len(variables) * points, offset=offset)
+    table = table.reshape(points, len(variables))
+    columns = {_plain(name): index for index, name in enumerate(variables)}
+    if "time" not in columns:
+        raise MeasureError(f"{path} has no time axis")
+    signals = {}
+    for name in names:
+        if name not in columns:
+            raise MeasureError(f"{path} has no signal {name}")
+        signals[name] = table[:, columns[name]].copy()
+    return Waves(table[:, columns["time"]].copy(), signals)

@@ -32,19 +32,21 @@ xm16 stackb vbp vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=2
 * m1, m3, m4 and m2 over 8
 
 * node targets and cascode park levels
-xm17 vcasn pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm18 vcasn vcasn vnodea vss sg13_lv_nmos w=0.8u l=0.3u ng=1
-+ as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* density of m3
-xr1 vnodea vss vss rppd w=0.5u l=192u
-* 0.2 V at 2 uA
-xm19 vcasp iref vss vss sg13_lv_nmos w=2u l=2u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm20 vcasp vcasp vnodeb vdd sg13_lv_pmos w=1.6u l=0.3u ng=1
-+ as=0.544p ad=0.544p ps=3.88u pd=3.88u
-* density of m4
-xr2 vdd vnodeb vss rppd w=0.5u l=192u
+* 20 uA legs: the park and refresh charge of the boosters (about 85 fC a cycle)
+* moved 2 uA legs by 85 mV at ff_cold, and moves these by about 10 mV
+xm17 vcasn pref vdd vdd sg13_lv_pmos w=40u l=2u ng=10
++ as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xm18 vcasn vcasn vnodea vss sg13_lv_nmos w=8u l=0.3u ng=3
++ as=1.92p ad=1.92p ps=12.11u pd=12.11u
+* density and finger width of m3
+xr1 vnodea vss vss rppd w=0.5u l=19.2u
+* 0.2 V at 20 uA
+xm19 vcasp iref vss vss sg13_lv_nmos w=20u l=2u ng=10
++ as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xm20 vcasp vcasp vnodeb vdd sg13_lv_pmos w=16u l=0.3u ng=6
++ as=3.84p ad=3.04p ps=24.21u pd=18.28u
+* density and finger width of m4
+xr2 vdd vnodeb vss rppd w=0.5u l=19.2u
 
 * booster levels
 xm21 vbnb pref vdd vdd sg13_lv_pmos w=5u l=2u ng=1

@@ -2,6 +2,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import stress
+
 EDGE = 100e-12
 PERIOD = 100e-9
 THRESHOLD = 0.0625
@@ -85,4 +87,7 @@ def stage(case, vdd=1.2):
     signals["dp"] = case.get("dp_level", 1.0) * pulses(time, [e for e, d in zip(strobe, decision) if d == 1], vdd)
     signals["dn"] = pulses(time, [e for e, d in zip(strobe, decision) if d == -1], vdd)
     signals["idd"] = np.full_like(time, case.get("idd", 100e-6))
+    # switch nets at mid-supply, so no switch device is stressed
+    for name in stress.vectors(stress.DEVICES):
+        signals.setdefault(name, np.full_like(time, vdd / 2))
     return time, signals

@@ -105,3 +105,18 @@ def test_truncated_raw_fails(tmp_path):
     path.write_bytes(data[: len(data) // 2])
     with pytest.raises(MeasureError):
         stress.figures(path)
+
+
+def test_stress_before_start_left_out(tmp_path):
+    signals = quiet()
+    signals[CLEAR + "gate"] += pulse(20e-9, 0.6)
+    signals[S1 + "gate"] += pulse(60e-9, 0.3)
+    path = figures_path(signals, tmp_path)
+    assert stress.figures(path)["switch_stress_ratio"] == pytest.approx(0.5, abs=0.005)
+    assert stress.figures(path, start=40e-9)["switch_stress_ratio"] == pytest.approx(0.25, abs=0.005)
+
+
+def test_start_after_run_fails(tmp_path):
+    path = figures_path(quiet(), tmp_path)
+    with pytest.raises(MeasureError, match="nothing left"):
+        stress.figures(path, start=200e-9)
