@@ -85,12 +85,12 @@ Drift of the node-target lines
 
 The clean-clone run of commit 9f78dc1 missed the first form of the cm_offset row, which held the output common mode against vdd/2: 44 mV at ff_cold. In that run's steps raw file vcm fell from 0.69 V to 0.62 V during p1 at ff_cold and recovered in amplify. Power runs at ff_cold with a 0 V source in each branch that vcm feeds (7 and 13 conversions, schematic bias, extracted core and array) broke it down. The CF reset switches carried 0.9 pC out of vcm in p1 of conversion 3 and 3.6 pC in conversion 6, and the amplifier outputs sank it: the NMOS halves of the inverters were getting stronger from one conversion to the next. Over the 13 conversions the node-A target vnodea rose from 0.251 V to 0.336 V, vcasn from 0.655 V to 0.760 V, the node-B target vnodeb from 1.176 V to 1.219 V (0.1 V from vdd) and vcasp from 0.737 V to 0.808 V, while vbn, vbpb and vbnb moved by less than 7 mV. Each of these lines was a 2 uA leg, with 100 kohm of rppd under vnodea and over vnodeb. Every cycle the park switches of the cascode gates and the far plates of the booster input capacitors return to them the charge of the amplify phase, about 85 fC, and a 2 uA leg integrates that into tens of millivolts. The same drift was the slow start of the output common mode at tt and ff_cold (about fifteen conversions) that cmsweep had been skipping.
 
-The four legs now carry 20 uA, with 10 kohm of rppd and the diode devices ten times wider in fingers as wide as those of m3 and m4. The same power run at ff_cold (reltol 3e-4) then shows vnodea moving from 0.216 V to 0.226 V within three conversions and staying there, vcm between 0.657 V and 0.666 V (vdd/2 is 0.66 V), and the output common mode in amplify 13 mV above vcm. At tt vcm stays within 0.603 V to 0.607 V. The CF reset switches now carry about 0.5 pC into vcm in p1 at ff_cold, which the buffer's 40 uA sink absorbs. The bias draws 36 uA more, about 0.04 mW at 1.2 V.
+The two legs (vcasn over vnodea, vcasp under vnodeb) now carry 20 uA, with 10 kohm of rppd and the diode devices ten times wider in fingers as wide as those of m3 and m4. The same power run at ff_cold (reltol 3e-4) then shows vnodea moving from 0.216 V to 0.226 V within three conversions and staying there, vcm between 0.657 V and 0.666 V (vdd/2 is 0.66 V), and the output common mode in amplify 13 mV above vcm. At tt vcm stays within 0.603 V to 0.607 V. The CF reset switches now carry about 0.5 pC into vcm in p1 at ff_cold, which the buffer's 40 uA sink absorbs. The bias draws 36 uA more, about 0.04 mW at 1.2 V.
 
 Slow common-mode start at ss_cold
 ---------------------------------
 
-In the clean-clone run of commit 3bbd0e8 the output common mode at ss_cold started at 0.42 V and was still rising by about 4 mV a conversion at the end of the nine-conversion cmsweep (0.517 V against vcm at 0.53 V), so that run's cm_offset (25.8 mV) and cm_shift (9.0 mV) at ss_cold come from conversions that had not settled. A power run at ss_cold with the vcm branches split (20 conversions, reltol 1e-4) showed the same start. The CF reset switches drew 3.4 pC a cycle from vcm in the second conversion and 0.5 pC in the twentieth, decaying with a time constant of about nine conversions, vcm sat up to 19 mV below the divider's 0.540 V, and vbp fell by 10 mV over the run while every node-target line settled within five conversions. Each vbn and vbp line carries the two 8 pF level-shift capacitors of its side in p1a behind a diode of about 2 kohm (12.5 uA), so the refresh takes about 40 ns of the 45 ns phase and each cycle carries part of the last one's error. The same power run with the vbn and vbp legs doubled to 25 uA started on the other path (outputs at the rail in the first amplify phase), settled within three conversions, and held vbp within 2 mV. A steps run at ss_cold with reltol 3e-4 had taken that path with the 12.5 uA legs too and settled as fast, so the one run does not separate the two causes, and the legs were not changed in this revision. The start depends on which path the operating point takes, and it also makes the ss_cold residue figures depend on the simulator's tolerance. With reltol 3e-4, 1e-4 and 3e-5 the steps residue error at ss_cold was 0.112, 0.080 and 0.096 % FS, against 0.066 and 0.079 % FS for the 2 uA legs at 1e-4 and 3e-5. Where the start had settled, the residue error at ss_cold is larger than the clean-clone run shows. The steps run at ss_cold with the 25 uA vbn and vbp legs settled its output common mode at 0.538 V from the second conversion and gave 0.108 % FS, and the 3e-4 run of the design as committed gave 0.112 % FS. In both the worst conversion is the D = +1 step that follows a D = -1 one (-0.54 mV and -0.56 mV). Its error is not a settling error at the end of amplify: it crosses zero 25 ns before p2e falls and then moves away from the ideal residue, from -0.26 mV to -0.54 mV over the last 20 ns. The mechanism was not found in this revision. The residue_error row at ss_cold is therefore met only from the start that the clean-clone run took.
+In the clean-clone run of commit 3bbd0e8 the output common mode at ss_cold started at 0.42 V and was still rising by about 4 mV a conversion at the end of the nine-conversion cmsweep (0.517 V against vcm at 0.53 V), so that run's cm_offset (25.8 mV) and cm_shift (9.0 mV) at ss_cold come from conversions that had not settled. A power run at ss_cold with the vcm branches split (20 conversions, reltol 1e-4) showed the same start. The CF reset switches drew 3.4 pC a cycle from vcm in the second conversion and 0.5 pC in the twentieth, decaying with a time constant of about nine conversions, vcm sat up to 19 mV below the divider's 0.540 V, and vbp fell by 10 mV over the run while every node-target line settled within five conversions. In p1a each vbn and vbp line carries one 8 pF level-shift capacitor from each side (16 pF) behind a diode of about 2 kohm (12.5 uA), so the refresh takes about 40 ns of the 45 ns phase and each cycle carries part of the last one's error. The same power run with the vbn and vbp legs doubled to 25 uA started on the other path (outputs at the rail in the first amplify phase), settled within three conversions, and held vbp within 2 mV. A steps run at ss_cold with reltol 3e-4 had taken that path with the 12.5 uA legs too and settled as fast, so the one run does not separate the two causes, and the legs were not changed in this revision. The start depends on which path the operating point takes, and it also makes the ss_cold residue figures depend on the simulator's tolerance. With reltol 3e-4, 1e-4 and 3e-5 the steps residue error at ss_cold was 0.112, 0.080 and 0.096 % FS, against 0.066 and 0.079 % FS for the 2 uA legs at 1e-4 and 3e-5. Where the start had settled, the residue error at ss_cold is larger than the clean-clone run shows. The steps run at ss_cold with the 25 uA vbn and vbp legs settled its output common mode at 0.538 V from the second conversion and gave 0.108 % FS, and the 3e-4 run of the design as committed gave 0.112 % FS. In both the worst conversion is the D = +1 step that follows a D = -1 one (-0.54 mV and -0.56 mV). Its error is not a settling error at the end of amplify: it crosses zero 25 ns before p2e falls and then moves away from the ideal residue, from -0.26 mV to -0.54 mV over the last 20 ns. The mechanism was not found in this revision. The residue_error row at ss_cold is therefore met only from the start that the clean-clone run took.
 
 Misses at the crossings
 -----------------------
