@@ -92,6 +92,8 @@ Slow common-mode start at ss_cold
 
 In the clean-clone run of commit 3bbd0e8 the output common mode at ss_cold started at 0.42 V and was still rising by about 4 mV a conversion at the end of the nine-conversion cmsweep (0.517 V against vcm at 0.53 V), so that run's cm_offset (25.8 mV) and cm_shift (9.0 mV) at ss_cold come from conversions that had not settled. A power run at ss_cold with the vcm branches split (20 conversions, reltol 1e-4) showed the same start. The CF reset switches drew 3.4 pC a cycle from vcm in the second conversion and 0.5 pC in the twentieth, decaying with a time constant of about nine conversions, vcm sat up to 19 mV below the divider's 0.540 V, and vbp fell by 10 mV over the run while every node-target line settled within five conversions. In p1a each vbn and vbp line carries one 8 pF level-shift capacitor from each side (16 pF) behind a diode of about 2 kohm (12.5 uA), so the refresh takes about 40 ns of the 45 ns phase and each cycle carries part of the last one's error. The same power run with the vbn and vbp legs doubled to 25 uA started on the other path (outputs at the rail in the first amplify phase), settled within three conversions, and held vbp within 2 mV. A steps run at ss_cold with reltol 3e-4 had taken that path with the 12.5 uA legs too and settled as fast, so the one run does not separate the two causes, and the legs were not changed in this revision. The start depends on which path the operating point takes, and it also makes the ss_cold residue figures depend on the simulator's tolerance. With reltol 3e-4, 1e-4 and 3e-5 the steps residue error at ss_cold was 0.112, 0.080 and 0.096 % FS, against 0.066 and 0.079 % FS for the 2 uA legs at 1e-4 and 3e-5. Where the start had settled, the residue error at ss_cold is larger than the clean-clone run shows. The steps run at ss_cold with the 25 uA vbn and vbp legs settled its output common mode at 0.538 V from the second conversion and gave 0.108 % FS, and the 3e-4 run of the design as committed gave 0.112 % FS. In both the worst conversion is the D = +1 step that follows a D = -1 one (-0.54 mV and -0.56 mV). Its error is not a settling error at the end of amplify: it crosses zero 25 ns before p2e falls and then moves away from the ideal residue, from -0.26 mV to -0.54 mV over the last 20 ns. The mechanism was not found in this revision. The residue_error row at ss_cold is therefore met only from the start that the clean-clone run took.
 
+One candidate was read from the raw files. The middle node of S1 (s1, between the two bootstrapped halves) is left 0.10 V to 0.23 V below vss when S1 opens, by the opening charge of both halves, and in amplify it climbs back by tens of millivolts (0.056 V over 40 ns at tt) through the two off halves, whose gates sit at 0 V, so charge leaves the floating CS1 plates while the residue settles. The middle node of S2 does the same in the sampling phase, where the input drivers supply it. A trial with a third bootstrapped switch holding s1 at vcm while S1 is open (w = 1 um, on p1a's complement) kept s1 at 0.53 V to 0.56 V in amplify. That run at ss_cold (reltol 3e-4) took the low start and gave 0.098 % FS, with the D = +1 conversion after D = -1 at -0.29 mV, but that conversion still moved by 0.24 mV over the last 20 ns, so the leak of s1 does not explain all of the drift. The shunt is not in the design.
+
 Misses at the crossings
 -----------------------
 
@@ -116,3 +118,4 @@ The block runs left these points open. None of them is judged by a row yet.
 - No run starts the stage with its clock stopped high.
 - At power-up the CF reset switches reach 1.036 vdd (ss_hot) and 1.009 vdd (ss_cold) from gate to drain, with an output still at the rail when p1 rises (startup bench, printed as switch_stress_ratio).
 - At ss_cold the output common mode can start low and settle with a time constant of about nine conversions, so the cmsweep and steps figures at ss_cold come from conversions that are still settling. Stiffer vbn and vbp legs are the fix in view.
+- The S1 middle node sits below vss in amplify and takes charge from the floating CS1 plates through the two off halves (see the slow start at ss_cold).
