@@ -1,9 +1,12 @@
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from measure import stress
+from measure import benches, stress
 from measure.waves import MeasureError, read
-from synth import write_raw
+from synth import stage, write_raw
 
 VDD = 1.2
 TIME = np.linspace(0, 100e-9, 1001)
@@ -120,3 +123,15 @@ def test_start_after_run_fails(tmp_path):
     path = figures_path(quiet(), tmp_path)
     with pytest.raises(MeasureError, match="nothing left"):
         stress.figures(path, start=200e-9)
+
+
+@pytest.mark.parametrize("early, late", [(0.6, 0.3), (0.3, 0.6)])
+def test_steps_leave_out_skipped_conversions(early, late, tmp_path):
+    case = tomllib.loads(Path(__file__).parent.joinpath("cases", "ideal_stage.toml").read_text())
+    time, signals = stage(case)
+    gate = CLEAR + "gate"
+    signals[gate] = signals[gate] + early * ((time > 20e-9) & (time < 22e-9)) + late * ((time > 520e-9) & (time < 522e-9))
+    signals["voutp"] = np.where((time > 20e-9) & (time < 22e-9) | (time > 520e-9) & (time < 522e-9), VDD / 2, signals["voutp"])
+    path = tmp_path / "steps.raw"
+    write_raw(path, time, signals)
+    assert benches.steps(path)["switch_stress_ratio"] == pytest.approx(late / VDD, abs=0.005)
