@@ -133,7 +133,7 @@ report.json gives the seconds of each check, not of each bench, so the table bel
 | faults (two power runs at tt) | 2 | 11.5 min | 6.7 min |
 | noise, open_loop, loop_gain, local_loops | 17 | 6 min | 0.7 min |
 
-The whole `.ci/run` took 63 minutes: about 1.5 minutes for each drawn block's configuration, 50 minutes (2978 s) for the stage's spec check, 7 minutes (409 s) for the two planted circuit faults and 9 s for pytest. The aim of 30 minutes is not met. The four long whole-stage benches take 258 of the 352 minutes of simulation. In this revision cmsweep went from 17 conversions to 9 and the circuit faults from the 14-conversion ramp to the 7-conversion power run, and the comparator search from ten steps to eight. A power run alone spends 86 % of its time evaluating devices (about 720 time points a conversion, most of them just after the clock edges), and the extracted core has 264 MOS devices against 108 in its schematic, because every finger is extracted as its own device. Looser simulator tolerances were measured and not taken, because they moved the ss_cold and ss_hot residue figures by up to 0.03 % FS (doc/design_notes.rst, whole-stage run time).
+The whole `.ci/run` took 63 minutes: about 1.5 minutes for each drawn block's configuration, 50 minutes (2978 s) for the stage's spec check, 7 minutes (409 s) for the two planted circuit faults and 9 s for pytest. A second clean-clone run, of commit 6ad7ced (documents only changed), gave every figure of the stage's values.csv identically and took 57 minutes, 41 of them (2434 s) in the spec check and 10 (589 s) in the faults, with one scratch simulation beside it for part of the time. The aim of 30 minutes is not met. The four long whole-stage benches take 258 of the 352 minutes of simulation. In this revision cmsweep went from 17 conversions to 9 and the circuit faults from the 14-conversion ramp to the 7-conversion power run, and the comparator search from ten steps to eight. A power run alone spends 86 % of its time evaluating devices (about 720 time points a conversion, most of them just after the clock edges), and the extracted core has 264 MOS devices against 108 in its schematic, because every finger is extracted as its own device. Looser simulator tolerances were measured and not taken, because they moved the ss_cold and ss_hot residue figures by up to 0.03 % FS (doc/design_notes.rst, whole-stage run time).
 
 ## Use
 
