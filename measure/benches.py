@@ -15,7 +15,7 @@ def conversions(waves, skip=0, start=0.0):
 
 
 def steps(path, skip=2):
-    waves = read(path, STAGE)
+    waves = read(path, STAGE + tuple(stress.vectors(stress.DEVICES)))
     found, judged = conversions(waves, skip)
     figures = {"residue_error_pct_fs": residue.worst(judged).error_pct_fs}
     gain_error, offset = residue.fit(judged)
@@ -27,7 +27,7 @@ def steps(path, skip=2):
     figures.update(clocking.worst_gaps(found[skip:]))
     figures["conversions"] = len(judged)
     # the skipped conversions follow the deck's start, so stress is judged from the first judged sampling phase on
-    figures.update(stress.figures(path, start=found[skip - 1].p1_rise if skip else 0.0))
+    figures.update(stress.judge(waves, start=found[skip - 1].p1_rise if skip else 0.0))
     return figures
 
 
@@ -64,12 +64,12 @@ def cmsweep(path, skip=2):
 
 
 def startup(path, after=1e-6, count=10):
-    waves = read(path, STAGE)
+    waves = read(path, STAGE + tuple(stress.vectors(stress.DEVICES)))
     found = clocking.cycles(waves, start=after)
     if len(found) < count:
         raise MeasureError(f"only {len(found)} conversions after {after * 1e9:.0f} ns, {count} needed")
     figures = {"residue_error_pct_fs": residue.convert(waves, found[count - 1]).error_pct_fs}
-    figures.update(stress.figures(path))
+    figures.update(stress.judge(waves))
     return figures
 
 

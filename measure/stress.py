@@ -114,8 +114,11 @@ def worst(waves, devices, switches=SWITCHES):
 
 
 def figures(path, start=0.0):
+    return judge(read(path, vectors(DEVICES)), start)
+
+
+def judge(waves, start=0.0):
     """Stress figures of the part of the run from start on."""
-    waves = read(path, vectors(DEVICES))
     if start > 0:
         kept = waves.time >= start
         if np.count_nonzero(kept) < 2:
