@@ -53,13 +53,18 @@ test: $(STAMP) layout
 plots: $(STAMP)
 	$(PYTHON) -m measure.plot build/signoff/culvane/spec/ramp/tt/ramp.raw build/signoff/culvane/spec/steps/tt/steps.raw doc
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/extracted/amplifier_core.joined.spice
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) $< $@
 
 build/gds/amplifier_core.gds: netlist/amplifier_core.spice netlist/bootstrap_switch.spice
+
+# magic's extraction, each device's fingers joined into one multi-finger device
+build/extracted/amplifier_core.joined.spice: build/gds/amplifier_core.gds layout/join_fingers.py
+	signoff extract layout/magic.toml amplifier_core
+	$(PYTHON) layout/join_fingers.py build/extracted/amplifier_core.spice $@
 
 layout-png: layout
 	$(foreach cell,$(DRAWN),$(PYTHON_EXE) layout/png.py build/gds/$(cell).gds doc/$(cell)_layout.png &&) true
