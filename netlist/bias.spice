@@ -102,12 +102,13 @@ xm29 first mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 * output stage
 xm30 out first vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 + as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* gm 1.2 mS at 40 uA
-xm31 out iref vss vss sg13_lv_nmos w=40u l=2u ng=20
-+ as=8.2p ad=7.6p ps=52.2u pd=47.6u
-* 40 uA sink
+* carries the sink current at rest
+xm31 out iref vss vss sg13_lv_nmos w=80u l=2u ng=40
++ as=15.8p ad=15.2p ps=100.6u pd=95.2u
+* 80 uA sink: at 40 uA the sink limited vcm at ss_cold, vcm moved 24 mV within
+* each cycle and the output common mode sat 35 mV below it
 xc11 out zero cap_cmim w=51.6u l=51.6u
-* 4 pF, crossover 3.5 MHz below the output pole
+* 4 pF, crossover 3.8 MHz to 5.2 MHz below the output pole
 xr5 zero first vss rppd w=1u l=11.5u
 * 3 kohm moves the miller zero into the left half plane near 13 MHz
 xc10 out vss cap_cmim w=115.5u l=115.5u
