@@ -10,21 +10,17 @@ vbench vddb 0 {vdd}
 
 * typical activity, all three decisions
 * conversions 0 and 1 settle the stage and are not averaged
-.param d0=0 d1=0.1 d2=0.2 d3=-0.2 d4=0.05 d5=-0.05 d6=0.12
+.param d0=0 d1=0.1 d2=0.2 d3=-0.2 d4=0.05
 vinpoffset inpoffset 0 pwl(0n {d0/2}
 + 105n {d0/2} 105.1n {d1/2}
 + 205n {d1/2} 205.1n {d2/2}
 + 305n {d2/2} 305.1n {d3/2}
-+ 405n {d3/2} 405.1n {d4/2}
-+ 505n {d4/2} 505.1n {d5/2}
-+ 605n {d5/2} 605.1n {d6/2} )
++ 405n {d3/2} 405.1n {d4/2} )
 vinnoffset innoffset 0 pwl(0n {-d0/2}
 + 105n {-d0/2} 105.1n {-d1/2}
 + 205n {-d1/2} 205.1n {-d2/2}
 + 305n {-d2/2} 305.1n {-d3/2}
-+ 405n {-d3/2} 405.1n {-d4/2}
-+ 505n {-d4/2} 505.1n {-d5/2}
-+ 605n {-d5/2} 605.1n {-d6/2} )
++ 405n {-d3/2} 405.1n {-d4/2} )
 
 .control
 set num_threads=1
@@ -33,7 +29,7 @@ save vdd vinp vinn voutp voutn vrefp vrefn dp dn p2e xstage.p1 xstage.p1a xstage
 * switched on with the clock held low for 1 us. Its 2 ns step converges at fs, 1.08 V,
 * -40 C, where 10 ns steps did not.
 optran 1 1 1 2n 1u 0
-tran 0.5n 715n
+tran 0.5n 515n
 let p1 = v(xstage.p1)
 let p1a = v(xstage.p1a)
 let p2 = v(xstage.p2)

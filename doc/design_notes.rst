@@ -17,6 +17,10 @@ The first steps run at tt took 21 minutes of CPU for 1 us of simulated time with
 
 With the amplifier doubled and the core extracted, a power run at tt (seven conversions) took 7 minutes alone, 86 % of it in device evaluation: 5,940 accepted and 1,900 rejected time points, 3.6 Newton iterations each, and about 720 time points a conversion, most of them in the few nanoseconds after each clock edge. The extracted core splits every finger into its own device (264 MOS devices against 108 in the schematic). Looser tolerances were tried on the steps run. reltol 3e-4 took 426 s at tt against 562 s at 1e-4 and matched it within 0.0005 % FS at tt and ss_hot, but at ss_cold it gave 0.112 % FS where 1e-4 gave 0.080 % FS. At ss_hot a 2 ns step limit moved the figure from 0.075 % FS to 0.070 % FS, and reltol 3e-4 with trtol 10 and the 2 ns limit to 0.063 % FS. Every whole-stage deck keeps reltol 1e-4 and the 0.5 ns step. The run time was cut instead by shortening the common-mode sweep from 17 conversions to 9 (two at each input common mode after three settling conversions, which the stiffer node-target legs allow), by aiming the two planted circuit faults at a row of the seven-conversion power run instead of the fourteen-conversion ramp, and by ending the comparator's binary search after eight steps (0.3 mV) instead of ten.
 
+Magic extracts every finger of the drawn core as its own device. layout/join_fingers.py writes Magic's netlist again with the fingers of each device joined into one device of ng fingers, w their total width and the junction areas and perimeters summed, and every wiring capacitance kept. Every configuration names it as the core's extracted netlist, and signoff checks it against the schematic. On the design of commit c6ffdbd a power run at tt took 5 minutes with it against 9 minutes with Magic's fingers; the power differed by 0.5 % (0.455 mW against 0.457 mW) and the residue error by 0.011 % FS (0.006 % FS against 0.017 % FS), and the open_loop gain of the amplifier core was the same to 0.0001 dB at the four corners. The schematic draws these devices with ng, as the joined netlist does.
+
+The clean-clone run of commit 2bac09d took 33 minutes: 24.6 minutes for the stage's spec check (175 CPU minutes of simulation over eight cores) and 7.5 minutes for the two planted circuit faults, which signoff runs after the spec check, two simulations on eight cores. The power run now has five conversions instead of seven (three whole cycles averaged: 0.505 mW at tt against 0.505 mW over five), and the fault that decodes the D = 0 select without dn is caught by an own row on the decide bench (select_decode, the decisions and the one-hot selects of nine conversions), which takes seconds, instead of the stage's power run.
+
 Bootstrap switch gate stress
 ----------------------------
 
@@ -90,9 +94,16 @@ The two legs (vcasn over vnodea, vcasp under vnodeb) now carry 20 uA, with 10 ko
 Slow common-mode start at ss_cold
 ---------------------------------
 
-In the clean-clone run of commit 3bbd0e8 the output common mode at ss_cold started at 0.42 V and was still rising by about 4 mV a conversion at the end of the nine-conversion cmsweep (0.517 V against vcm at 0.53 V), so that run's cm_offset (25.8 mV) and cm_shift (9.0 mV) at ss_cold come from conversions that had not settled. A power run at ss_cold with the vcm branches split (20 conversions, reltol 1e-4) showed the same start. The CF reset switches drew 3.4 pC a cycle from vcm in the second conversion and 0.5 pC in the twentieth, decaying with a time constant of about nine conversions, vcm sat up to 19 mV below the divider's 0.540 V, and vbp fell by 10 mV over the run while every node-target line settled within five conversions. In p1a each vbn and vbp line carries one 8 pF level-shift capacitor from each side (16 pF) behind a diode of about 2 kohm (12.5 uA), so the refresh takes about 40 ns of the 45 ns phase and each cycle carries part of the last one's error. The same power run with the vbn and vbp legs doubled to 25 uA started on the other path (outputs at the rail in the first amplify phase), settled within three conversions, and held vbp within 2 mV. A steps run at ss_cold with reltol 3e-4 had taken that path with the 12.5 uA legs too and settled as fast, so the one run does not separate the two causes, and the legs were not changed in this revision. The start depends on which path the operating point takes, and it also makes the ss_cold residue figures depend on the simulator's tolerance. With reltol 3e-4, 1e-4 and 3e-5 the steps residue error at ss_cold was 0.112, 0.080 and 0.096 % FS, against 0.066 and 0.079 % FS for the 2 uA legs at 1e-4 and 3e-5. Where the start had settled, the residue error at ss_cold is larger than the clean-clone run shows. The steps run at ss_cold with the 25 uA vbn and vbp legs settled its output common mode at 0.538 V from the second conversion and gave 0.108 % FS, and the 3e-4 run of the design as committed gave 0.112 % FS. In both the worst conversion is the D = +1 step that follows a D = -1 one (-0.54 mV and -0.56 mV). Its error is not a settling error at the end of amplify: it crosses zero 25 ns before p2e falls and then moves away from the ideal residue, from -0.26 mV to -0.54 mV over the last 20 ns. The mechanism was not found in this revision. The residue_error row at ss_cold is therefore met only from the start that the clean-clone run took.
+In the clean-clone run of commit 3bbd0e8 the output common mode at ss_cold started at 0.42 V and was still rising by about 4 mV a conversion at the end of the nine-conversion cmsweep (0.517 V against vcm at 0.53 V), so that run's cm_offset (25.8 mV) and cm_shift (9.0 mV) at ss_cold come from conversions that had not settled. A power run at ss_cold with the vcm branches split (20 conversions, reltol 1e-4) showed the same start. The CF reset switches drew 3.4 pC a cycle from vcm in the second conversion and 0.5 pC in the twentieth, decaying with a time constant of about nine conversions, vcm sat up to 19 mV below the divider's 0.540 V, and vbp fell by 10 mV over the run while every node-target line settled within five conversions. In p1a each vbn and vbp line carries one 8 pF level-shift capacitor from each side (16 pF) behind a diode of about 2 kohm (12.5 uA), so the refresh takes about 40 ns of the 45 ns phase and each cycle carries part of the last one's error. The same power run with the vbn and vbp legs doubled to 25 uA started on the other path (outputs at the rail in the first amplify phase), settled within three conversions, and held vbp within 2 mV. A steps run at ss_cold with reltol 3e-4 had taken that path with the 12.5 uA legs too and settled as fast, so the one run does not separate the two causes, and the legs were not changed in this revision. The start depends on which path the operating point takes, and it also makes the ss_cold residue figures depend on the simulator's tolerance. With reltol 3e-4, 1e-4 and 3e-5 the steps residue error at ss_cold was 0.112, 0.080 and 0.096 % FS, against 0.066 and 0.079 % FS for the 2 uA legs at 1e-4 and 3e-5. Where the start had settled, the residue error at ss_cold is larger than the clean-clone run shows. The steps run at ss_cold with the 25 uA vbn and vbp legs settled its output common mode at 0.538 V from the second conversion and gave 0.108 % FS, and the 3e-4 run of the design as committed gave 0.112 % FS. In both the worst conversion is the D = +1 step that follows a D = -1 one (-0.54 mV and -0.56 mV). Its error is not a settling error at the end of amplify: it crosses zero 25 ns before p2e falls and then moves away from the ideal residue, from -0.26 mV to -0.54 mV over the last 20 ns. The residue_error row at ss_cold was therefore met only from the start that the clean-clone run took. The cause was the park switch, and the slow start came from the refresh switches and the vcm buffer's sink (next section).
 
 One candidate was read from the raw files. The middle node of S1 (s1, between the two bootstrapped halves) is left 0.10 V to 0.23 V below vss when S1 opens, by the opening charge of both halves, and in amplify it climbs back by tens of millivolts (0.056 V over 40 ns at tt) through the two off halves, whose gates sit at 0 V, so charge leaves the floating CS1 plates while the residue settles. The middle node of S2 does the same in the sampling phase, where the input drivers supply it. A trial with a third bootstrapped switch holding s1 at vcm while S1 is open (w = 1 um, on p1a's complement) kept s1 at 0.53 V to 0.56 V in amplify. That run at ss_cold (reltol 3e-4) took the low start and gave 0.098 % FS, with the D = +1 conversion after D = -1 at -0.29 mV, but that conversion still moved by 0.24 mV over the last 20 ns, so the leak of s1 does not explain all of the drift. The shunt is not in the design.
+
+Park and refresh switches at ss_cold
+------------------------------------
+
+The miss above was broken down on the raw files of steps runs at ss_cold with the drawn core and array extracted (signoff sim, the design of commit c6ffdbd with 25 uA vbn and vbp legs, then with single changes). The island charge of the D = +1 conversion after a D = -1 one was already 1.2 mV times CF off when p1a fell, because the outputs had been reset 1.2 mV apart. Late in p1 the CF reset switches (0.7 kohm) carry the difference of the inverter currents, and the two inverters differed because the booster drive nodes cn sat 45 mV to 67 mV above vcasn and 20 mV apart at the end of p1a. The park switch that holds cn at vcasn had 0.59 V of boost: its 0.05 pF boot capacitor shares its charge with about 20 fF on the drawn gate node, and with vcasn at 0.67 V and the body effect at ss_cold it barely conducted while the booster's own output current pushed cn away. With a 0.2 pF boot capacitor cn settles within 0.1 mV of vcasn on both sides, the outputs are reset within 0.2 mV of each other, and the settled conversions are within 0.12 mV of the ideal residue.
+
+Two more causes then showed. After most starts (the deck's operating point, a transient operating point from zero, the supply ramp of the startup bench) the stage fell into a common-mode state that decayed by about a tenth a conversion: vcm fell in p1 and rose by 30 mV to 65 mV in amplify, the output common mode sat up to 150 mV below vcm and vbn up to 20 mV high. A power run at ss_cold from a supply ramp with a 0 V source in each branch that vcm feeds showed the CF reset switches carrying up to 6.5 pC a cycle out of vcm. Each p1a the summing node is reset from its amplify level to vcm, the level-shift capacitors carry that step onto gn and gp, and until the refresh switches bring them back to vbn and vbp the inverters sink a large current through the CF reset switches. The refresh switches had 0.05 pF boot capacitors on 5 um devices, 0.63 V of boost at ss_cold and a refresh tail of about 30 ns, and the 40 uA class-A sink of the vcm buffer could not return vcm within the cycle. With 0.2 pF boot capacitors on the refresh switches (0.9 V of boost, gn within 0.2 mV of vbn about 12 ns after p1a rises) and an 80 uA sink, a steps run at ss_cold from the deck's operating point is settled from its first judged conversion (0.014 % FS), a run from a transient operating point from zero settles within four conversions (0.050 % FS), and the startup bench gives 0.007 % FS at the tenth conversion, against 0.090 % FS in the clean-clone run of commit 3bbd0e8. vcm moves by about 3 mV within a cycle. The same steps run gives 0.023 % FS at tt, 0.018 % FS at ss_hot and 0.027 % FS at ff_cold. With the 0.2 pF capacitors and the 40 uA sink the run from zero took about eight conversions (0.061 % FS), and a 60 pF reservoir with an 8 pF Miller capacitor (buffer margin 52 to 55 degrees) left vcm moving by 50 mV within a cycle. The sink raises the power at tt to 0.508 mW (power run), and the buffer's margin in local_loops to 69 to 72 degrees. Each 0.2 pF boot capacitor takes about 1 uA from its line (vbn, vbp or vcasn).
 
 Misses at the crossings
 -----------------------
@@ -117,5 +128,4 @@ The block runs left these points open. None of them is judged by a row yet.
 - The mismatch run of the whole stage is made at tt only. The joined-CS2 common-mode step against the CS2 to CF mismatch of the two sides is not run at 1.08 V or 1.32 V.
 - No run starts the stage with its clock stopped high.
 - At power-up the CF reset switches reach 1.036 vdd (ss_hot) and 1.009 vdd (ss_cold) from gate to drain, with an output still at the rail when p1 rises (startup bench, printed as switch_stress_ratio).
-- At ss_cold the output common mode can start low and settle with a time constant of about nine conversions, so the cmsweep and steps figures at ss_cold come from conversions that are still settling. Stiffer vbn and vbp legs are the fix in view.
-- The S1 middle node sits below vss in amplify and takes charge from the floating CS1 plates through the two off halves (see the slow start at ss_cold).
+- The S1 middle node sits below vss in amplify and takes charge from the floating CS1 plates through the two off halves (see the slow start at ss_cold). It was not the cause of the miss there, and no run since has measured its share of the residue error.
