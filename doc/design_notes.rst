@@ -108,7 +108,7 @@ Two more causes then showed. After most starts (the deck's operating point, a tr
 Misses at the crossings
 -----------------------
 
-The crossings run of the design of commit 9f78dc1 missed at two of the eight crossings. At ff, 1.08 V, 85 C the steps residue error was 0.105 % FS with a gain error of -0.13 %, and at sf, 1.08 V, 85 C the switch stress reached 1.058 vdd, in the CF reset switch of the first conversion. With the 20 uA node-target legs (commit 3bbd0e8) the first gives 0.016 % FS with a gain error of -0.03 %, so the drifting node targets had caused it, and the second gives 0.924 vdd over the judged conversions. The same run misses at ss, 1.08 V, -40 C with bcs passives (0.119 % FS), where the output common mode starts low and rises through the run as at ss_cold. It has not been broken down further.
+The crossings run of the design of commit 9f78dc1 missed at two of the eight crossings. At ff, 1.08 V, 85 C the steps residue error was 0.105 % FS with a gain error of -0.13 %, and at sf, 1.08 V, 85 C the switch stress reached 1.058 vdd, in the CF reset switch of the first conversion. With the 20 uA node-target legs (commit 3bbd0e8) the first gives 0.016 % FS with a gain error of -0.03 %, so the drifting node targets had caused it, and the second gives 0.924 vdd over the judged conversions. The same run misses at ss, 1.08 V, -40 C with bcs passives (0.119 % FS), where the output common mode starts low and rises through the run as at ss_cold. With the stronger park and refresh switches and the 80 uA sink (commit 2bac09d, park and refresh switches at ss_cold above) it gives 0.086 % FS, in the first judged conversion, while the output common mode is still settling from the deck's start; the later conversions are within 0.08 mV.
 
 Noise integration in ngspice
 ----------------------------
