@@ -127,5 +127,5 @@ The block runs left these points open. None of them is judged by a row yet.
 - The nine devices of each bootstrapped switch other than the main one reach 1.13 to 1.17 vdd between gate and a terminal at closing (switch_stress_helper_ratio in the steps run). The gate discharge device sits at exactly vdd from gate to source while the switch is on.
 - The mismatch run of the whole stage is made at tt only. The joined-CS2 common-mode step against the CS2 to CF mismatch of the two sides is not run at 1.08 V or 1.32 V.
 - No run starts the stage with its clock stopped high.
-- At power-up the CF reset switches reach 1.036 vdd (ss_hot) and 1.009 vdd (ss_cold) from gate to drain, with an output still at the rail when p1 rises (startup bench, printed as switch_stress_ratio).
+- At power-up the switches' stress is printed by the startup bench (switch_stress_ratio) and judged by no row. With the design of commit 3bbd0e8 the CF reset switches reached 1.036 vdd (ss_hot) and 1.009 vdd (ss_cold) from gate to drain, with an output still at the rail when p1 rose; in the clean-clone run of commit f198fe9 the largest is 0.986 vdd (ss_cold), 0.903 to 0.969 vdd at the other corners.
 - The S1 middle node sits below vss in amplify and takes charge from the floating CS1 plates through the two off halves (see the slow start at ss_cold). It was not the cause of the miss there, and no run since has measured its share of the residue error.
