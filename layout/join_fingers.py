@@ -1,16 +1,7 @@
-"""Joins the fingers of each extracted device into one multi-finger device.
-
-Magic extracts every gate finger of the drawn core as its own device. Fingers with
-the same nets, length and finger width are one device of the schematic: they are
-written as one instance with ng fingers, w their total width and the junction
-areas and perimeters summed, which the kit's model takes as given. Every other
-line, the wiring capacitances included, is copied unchanged.
-
-usage: join_fingers.py EXTRACTED.spice JOINED.spice
-"""
-
 import re
 import sys
+
+USAGE = "usage: join_fingers.py EXTRACTED.spice JOINED.spice"
 
 units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 summed = ("w", "ad", "as", "pd", "ps")
@@ -75,5 +66,5 @@ def main(source, target):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     main(*sys.argv[1:])

@@ -19,8 +19,8 @@ xcbp x gp cap_cmim w=73u l=73u
 xrn vbn gn p1a p1ab vdd vss bootstrap_switch w=5u cb=0.2p
 xrp vbp gp p1a p1ab vdd vss bootstrap_switch w=5u cb=0.2p
 * 0.3 to 0.4 kohm at ss_cold, refresh time constant 6.5 ns with 0.25 kohm at x
-* 0.2 pF keeps the boost near 0.9 V at ss_cold; 0.05 pF left 0.63 V and a 30 ns
-* refresh tail. it takes about 2 uA from each line (cb times vbn or vbp a cycle).
+* 0.2 pF keeps the boost near 0.9 V at ss_cold, where 0.05 pF left 0.63 V and a
+* 30 ns refresh tail. The pair takes about 2 uA from vbn and from vbp.
 .ends cascode_inverter
 
 .subckt booster_lower node drive vbpb vbnb vnodea vcasn p1a p1ab p2a p2ab vdd vss
@@ -38,8 +38,8 @@ xrf far p1a vnodea vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsf far p2a node vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpark vcasn drive p1a p1ab vdd vss bootstrap_switch w=2u cb=0.2p
-* 0.2 pF: with 0.05 pF the drawn gate node left 0.59 V of boost at ss_cold, and cn
-* stayed 45 mV to 67 mV above vcasn at the end of p1a
+* 0.05 pF left 0.59 V of boost on the drawn gate node at ss_cold and cn up to
+* 67 mV above vcasn at the end of p1a
 xslow drive vss cap_cmim w=5.16u l=5.16u
 * 40 fF slows the loop through node a to about 120 MHz
 .ends booster_lower

@@ -105,8 +105,7 @@ xm30 out first vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 * carries the sink current at rest
 xm31 out iref vss vss sg13_lv_nmos w=80u l=2u ng=40
 + as=15.8p ad=15.2p ps=100.6u pd=95.2u
-* 80 uA sink: at 40 uA the sink limited vcm at ss_cold, vcm moved 24 mV within
-* each cycle and the output common mode sat 35 mV below it
+* 80 uA sink, because with 40 uA vcm moved 24 mV within each cycle at ss_cold
 xc11 out zero cap_cmim w=51.6u l=51.6u
 * 4 pF, crossover 3.8 MHz to 5.2 MHz below the output pole
 xr5 zero first vss rppd w=1u l=11.5u
