@@ -19,7 +19,7 @@ With the amplifier doubled and the core extracted, a power run at tt (seven conv
 
 Magic extracts every finger of the drawn core as its own device. layout/join_fingers.py writes Magic's netlist again with the fingers of each device joined into one device of ng fingers, w their total width and the junction areas and perimeters summed, and every wiring capacitance kept. Every configuration names it as the core's extracted netlist, and signoff checks it against the schematic. On the design of commit c6ffdbd a power run at tt took 5 minutes with it against 9 minutes with Magic's fingers; the power differed by 0.5 % (0.455 mW against 0.457 mW) and the residue error by 0.011 % FS (0.006 % FS against 0.017 % FS), and the open_loop gain of the amplifier core was the same to 0.0001 dB at the four corners. The schematic draws these devices with ng, as the joined netlist does.
 
-The clean-clone run of commit 2bac09d took 33 minutes: 24.6 minutes for the stage's spec check (175 CPU minutes of simulation over eight cores) and 7.5 minutes for the two planted circuit faults, which signoff runs after the spec check, two simulations on eight cores. The power run now has five conversions instead of seven (three whole cycles averaged: 0.505 mW at tt against 0.505 mW over five), and the fault that decodes the D = 0 select without dn is caught by an own row on the decide bench (select_decode, the decisions and the one-hot selects of nine conversions), a run of about two minutes, instead of the stage's power run. The clean-clone run of commit f198fe9 took 29 minutes, 3.2 of them in the faults.
+The clean-clone run of commit 2bac09d took 33 minutes: 24.6 minutes for the stage's spec check (175 CPU minutes of simulation over eight cores) and 7.5 minutes for the two planted circuit faults, which signoff runs after the spec check, two simulations on eight cores. The power run now has five conversions instead of seven (three whole cycles averaged: 0.505 mW at tt against 0.505 mW over five), and the fault that decodes the D = 0 select without dn is caught by an own row on the decide bench (select_decode, the decisions and the one-hot selects of nine conversions), a run of about two minutes, instead of the stage's power run. The clean-clone runs of commits f198fe9 and 5362631 took 29 and 31 minutes, about 3 of them in the faults.
 
 Bootstrap switch gate stress
 ----------------------------

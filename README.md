@@ -135,7 +135,7 @@ report.json gives the seconds of each check, not of each bench, so the table bel
 | faults (the power run and the decide run at tt) | 2 | 5.2 min | 3.2 min |
 | noise, open_loop, loop_gain, local_loops | 17 | 3 min | 0.4 min |
 
-The whole `.ci/run` took 29 minutes (15:35:11 to 16:04:00) and ended with exit code 0: about 1.5 minutes for each drawn block's configuration, 25 minutes (1481 s) for the stage's spec check, 3.2 minutes (190 s) for the two planted circuit faults and 10 s for pytest. The aim of 30 minutes is met, with little to spare. The clean-clone run of commit 3bbd0e8 had taken 63 minutes. Three changes brought the time down: the drawn core is simulated from Magic's extraction with the fingers of each device joined into one device (264 devices to 108, layout/join_fingers.py; a power run at tt went from 9 to 5 minutes), the power run has five conversions instead of seven, and the fault that decodes the D = 0 select without dn is caught on the decide bench instead of the stage's power run. The clean-clone run of commit 2bac09d, with the first change alone, took 33 minutes (24.6 in the spec check, 7.5 in the faults). The spec check is now bounded by its total simulation (189 minutes on eight cores) more than by its longest run. Looser simulator tolerances were measured in an earlier revision and not taken (doc/design_notes.rst, whole-stage run time).
+The whole `.ci/run` took 29 minutes (15:35:11 to 16:04:00) and ended with exit code 0: about 1.5 minutes for each drawn block's configuration, 25 minutes (1481 s) for the stage's spec check, 3.2 minutes (190 s) for the two planted circuit faults and 10 s for pytest. A second clean-clone run, of commit 5362631 (comments only changed), had the machine to itself, gave the same values.csv for the stage and took 31 minutes (16:09:05 to 16:39:47, exit code 0), 26.5 of them (1590 s) in the spec check. The run time is at the aim of 30 minutes, not below it. The clean-clone run of commit 3bbd0e8 had taken 63 minutes. Three changes brought the time down: the drawn core is simulated from Magic's extraction with the fingers of each device joined into one device (264 devices to 108, layout/join_fingers.py; a power run at tt went from 9 to 5 minutes), the power run has five conversions instead of seven, and the fault that decodes the D = 0 select without dn is caught on the decide bench instead of the stage's power run. The clean-clone run of commit 2bac09d, with the first change alone, took 33 minutes (24.6 in the spec check, 7.5 in the faults). The spec check is now bounded by its total simulation (189 minutes on eight cores) more than by its longest run. Looser simulator tolerances were measured in an earlier revision and not taken (doc/design_notes.rst, whole-stage run time).
 
 ## Use
 
