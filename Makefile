@@ -14,7 +14,7 @@ corner_ff := ff_cold
 named := $(or $(corner_$(CORNER)),$(CORNER))
 at := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: setup sim cmsweep mc crossings test pytest signoff plots layout layout-png clean
+.PHONY: setup sim model cmsweep mc mc-sndr crossings test pytest signoff datasheet layout layout-png clean
 
 setup: $(STAMP)
 
@@ -25,15 +25,24 @@ $(STAMP): requirements.txt
 sim: $(STAMP) layout
 	signoff sim $(CONFIG) steps ramp --corner $(named) $(at)
 
+model: $(STAMP) layout
+	signoff sim $(CONFIG) model --corner $(named) $(at)
+
 cmsweep: $(STAMP) layout
 	signoff sim $(CONFIG) cmsweep --corner $(named) $(at)
 
 mc: $(STAMP) layout
 	signoff sim $(CONFIG) offset range --corner ss_cold --samples 40
-	signoff sim sweeps/mismatch.toml steps --samples 40
+	signoff sim sweeps/mismatch.toml steps --samples 40 --out build/mismatch
+
+# converter SNDR over the samples of make mc, each with its own offset and gain error
+mc-sndr: $(STAMP) layout
+	test -d build/mismatch/spec/steps || { echo "run make mc first" >&2; exit 1; }
+	signoff sim $(CONFIG) model --corner tt --out build/model_tt
+	$(PYTHON) -m model.mismatch build/model_tt/spec/model/tt/command.log build/mismatch/spec/steps
 
 crossings: $(STAMP) layout
-	signoff sim sweeps/crossings.toml switch clocks decide array open_loop loop_gain local_loops steps
+	signoff sim sweeps/crossings.toml switch clocks decide array open_loop loop_gain local_loops steps model --out build/crossings
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
@@ -50,8 +59,9 @@ test: $(STAMP) layout
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 
-plots: $(STAMP)
-	$(PYTHON) -m measure.plot build/signoff/culvane/spec/ramp/tt/ramp.raw build/signoff/culvane/spec/steps/tt/steps.raw doc
+# curves of doc/datasheet.rst from the last signoff run of the stage and the last make crossings
+datasheet: $(STAMP) layout-png
+	$(PYTHON) -m measure.plot build/signoff/culvane/spec build/crossings/spec doc
 
 layout: $(DRAWN:%=build/gds/%.gds) build/extracted/amplifier_core.joined.spice
 

@@ -96,7 +96,8 @@ if abs(determinant) < 1e-45
 end
 
 let worst = 0
-foreach code -1 0 1
+let reference_gain = 0
+foreach code 0 -1 1
   if $code eq 1
     let vin = 0.0625 + 0.1875 * vector(9) / 8
   end
@@ -113,13 +114,22 @@ foreach code -1 0 1
   let qb = bin * vin / 2 + bflo * uf - bdac * d
   let op = (qp * (nneg * bmid - nmid * bneg) - pneg * (qn * bmid - nmid * qb) + pmid * (qn * bneg - nneg * qb)) / determinant
   let on = (pout * (qn * bmid - nmid * qb) - qp * (nout * bmid - nmid * bout) + pmid * (nout * qb - qn * bout)) / determinant
-  let error = (op - on) - (2 * vin - $code * vref)
+  let residue = op - on
+  if $code eq 0
+    let input_gain = (residue[8] - residue[0]) / (vin[8] - vin[0])
+  else
+    let reference_gain = reference_gain + (input_gain * vin[0] - residue[0]) / (2 * $code * vref)
+  end
+  let error = residue - (2 * vin - $code * vref)
   let largest = vecmax(abs(error))
   let worst = (worst + largest + abs(worst - largest)) / 2
 end
 
 let residue_error_pct_fs = 100 * worst / (2 * vref)
 print residue_error_pct_fs
+
+* gains of the transfer, residue = input_gain vin - reference_gain D vref
+print input_gain reference_gain
 
 * largest coupling from each summing node to any net but its own units and vss
 let others = vector(14) * 0

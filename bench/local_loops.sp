@@ -27,7 +27,7 @@ iupper 0 upperdrive dc 0 ac 0
 
 * side n whole, and the closed main loop
 xsiden xn outn vbn vbp vbnb vbpb vnodea vnodeb vcasn vcasp p1a p1ab p2a p2ab vdd 0 amplifier_half
-xnetwork xp xn outp outn vcm amp_network
+xnetwork xp xn outp outn vcm vcm vcm amp_network
 
 * Summing nodes, outputs and every capacitor held node get their dc level through 1e9 H,
 * the held ones in series with the voltage that the refresh leaves on their capacitor.

@@ -16,7 +16,7 @@ vp1a p1a 0 0
 vp1ab p1ab 0 {vdd}
 vp2a p2a 0 {vdd}
 vp2ab p2ab 0 0
-xnetwork xp xn outp outn vcm amp_network
+xnetwork xp xn outp outn vcm vcm vcm amp_network
 
 * tian probes at both outputs
 vprobep drivep outp dc 0 ac 0
@@ -104,10 +104,12 @@ foreach mode 180 0
   let dc_loop = db(loop_mag[0])
   let crossover_mhz = crossover/1e6
   if $mode = 180
+    wrdata loop_differential.txt loop_mag loop_phase
     echo "differential_margin_deg = $&margin"
     echo "differential_crossover_mhz = $&crossover_mhz"
     echo "differential_loop_100khz_db = $&dc_loop"
   else
+    wrdata loop_common.txt loop_mag loop_phase
     echo "common_margin_deg = $&margin"
     echo "common_crossover_mhz = $&crossover_mhz"
     echo "common_loop_100khz_db = $&dc_loop"

@@ -16,7 +16,7 @@ vp1a p1a 0 0
 vp1ab p1ab 0 {vdd}
 vp2a p2a 0 {vdd}
 vp2ab p2ab 0 0
-xnetwork xp xn outp outn vcm amp_network loadnoise=0
+xnetwork xp xn outp outn vcm vcm vcm amp_network loadnoise=0
 
 * Summing nodes and outputs get their dc level through 1e9 H, which is noiseless and
 * open above 1 Hz. Every capacitor-held node is a source in series with its capacitor
@@ -57,7 +57,7 @@ vsau xinput.xsiden.a xinput.xsiden.xlower.sense 0
 vsbu xinput.xsiden.b xinput.xsiden.xupper.sense 0
 
 * a second network with its summing nodes driven apart and all else at ac ground
-xload xload xloadn outload outloadn vcm amp_network
+xload xload xloadn outload outloadn vcm vcm vcm amp_network
 vxload xload vcm dc 0 ac 0
 vxloadn xloadn vcm dc 0 ac 0 180
 voutload outload vcm 0
@@ -112,6 +112,7 @@ end
 noise v(xnetwork.heldbp,xnetwork.heldbn) vreference dec 20 1k 10g
 * the spectrum plot comes ahead of the integrated one
 setplot previous
+wrdata noise_density.txt onoise_spectrum
 let density = onoise_spectrum^2
 let points = length(frequency)
 let output_total = 0

@@ -10,6 +10,8 @@ vbench vddb 0 {vdd}
 
 * input, one differential level a conversion, applied early in p1
 * conversions 0 and 1 settle the stage and are not judged
+.param conversions=10
+.csparam stop={conversions*100n+15n}
 .param d0=0 d1=0.1 d2=0.245 d3=-0.075 d4=0.05 d5=-0.245 d6=0.075 d7=-0.05 d8=0 d9=0.245
 vinpoffset inpoffset 0 pwl(0n {d0/2}
 + 105n {d0/2} 105.1n {d1/2}
@@ -60,7 +62,7 @@ end
 * switched on with the clock held low for 1 us. Its 2 ns step converges at fs, 1.08 V,
 * -40 C, where 10 ns steps did not.
 optran 1 1 1 2n 1u 0
-tran 0.5n 1015n
+tran 0.5n $&stop
 let p1 = v(xstage.p1)
 let p1a = v(xstage.p1a)
 let p2 = v(xstage.p2)

@@ -22,10 +22,13 @@ class Conversion:
 
     @property
     def error_pct_fs(self):
-        limit = FULL_SCALE / 2
-        measured = np.clip(self.residue, -limit, limit)
-        ideal = np.clip(self.ideal, -limit, limit)
-        return 100 * abs(measured - ideal) / FULL_SCALE
+        return abs(error_pct_fs(self.residue, self.ideal))
+
+
+def error_pct_fs(residue, ideal):
+    """Signed error of a residue against its ideal, both clipped to full scale."""
+    limit = FULL_SCALE / 2
+    return 100 * (np.clip(residue, -limit, limit) - np.clip(ideal, -limit, limit)) / FULL_SCALE
 
 
 def logic(waves, name, when):

@@ -1,4 +1,4 @@
-.subckt amp_network xp xn outp outn vcm loadnoise=1
+.subckt amp_network xp xn outp outn vcm refp refn loadnoise=1
 
 * the stage's capacitor array in amplify, cs1 tops joined to the summing nodes
 xarray xp xn xp xn dacp dacn joinp joinn outp outn 0 capacitor_array
@@ -11,8 +11,8 @@ xcompp xp 0 cap_cmim w=4.47u l=4.47u
 xcompn xn 0 cap_cmim w=4.47u l=4.47u
 
 * dac switches to the references and s2 joining the cs2 bottoms
-rdacp dacp vcm 300
-rdacn dacn vcm 300
+rdacp dacp refp 300
+rdacn dacn refn 300
 rjoin joinp joinn 300
 
 * next stage in its sampling phase, 0.375 pF held and 0.375 pF floating a side; its

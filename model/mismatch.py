@@ -1,0 +1,64 @@
+import argparse
+import re
+import sys
+from dataclasses import fields, replace
+from pathlib import Path
+
+import numpy as np
+
+from measure.logs import printed, text
+from measure.waves import MeasureError
+
+from .converter import sndr
+from .stage import Stage, with_gain_error
+
+# the gain table is left at its default, because each sample's fitted gain error replaces it
+SCALARS = [field.name for field in fields(Stage) if field.name not in ("output_level_v", "open_loop_gain_db")]
+
+
+def corner_stage(log):
+    """The stage that a model bench printed, from its command.log."""
+    return Stage(**printed(log, SCALARS))
+
+
+def samples(folder):
+    """Offset (mV) and gain error (%) of each sample of a mismatch steps run, in sample order."""
+    found = {}
+    for run in Path(folder).glob("*_sample_*"):
+        match = re.fullmatch(r".+_sample_(\d+)", run.name)
+        if match:
+            found[int(match.group(1))] = printed(text(run / "post.log"), ["offset_mv", "gain_error_pct"])
+    if not found:
+        raise MeasureError(f"no sample runs in {folder}")
+    if sorted(found) != list(range(1, len(found) + 1)):
+        raise MeasureError(f"the samples in {folder} are not numbered 1 to {len(found)}")
+    return [(found[number]["offset_mv"], found[number]["gain_error_pct"]) for number in sorted(found)]
+
+
+def spread(stage, rows):
+    return np.array([sndr(with_gain_error(replace(stage, offset_mv=offset), gain / 100)) for offset, gain in rows])
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.mismatch")
+    parser.add_argument("model_log", help="command.log of a model bench run at the corner of the samples")
+    parser.add_argument("steps", help="folder of the sample runs of a mismatch steps run")
+    options = parser.parse_args(arguments)
+    try:
+        stage = corner_stage(text(options.model_log))
+        rows = samples(options.steps)
+    except MeasureError as error:
+        print(f"model.mismatch: {error}", file=sys.stderr)
+        return 1
+    values = spread(stage, rows)
+    for number, ((offset, gain), value) in enumerate(zip(rows, values), 1):
+        print(f"sample {number}: offset {offset:+.3f} mV, gain error {gain:+.4f} %, sndr {value:.2f} dB")
+    print(f"sndr_mean_db = {values.mean():.4g}")
+    print(f"sndr_lowest_db = {values.min():.4g}")
+    print(f"sndr_highest_db = {values.max():.4g}")
+    print(f"samples = {len(values)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
