@@ -59,9 +59,14 @@ test: $(STAMP) layout
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 
-# curves of doc/datasheet.rst from the last signoff run of the stage and the last make crossings
+# curves and tables of doc/datasheet.rst from a signoff run of the stage and the last make crossings
+SPEC ?= build/signoff/culvane/spec
+CROSSINGS ?= build/crossings/spec
+RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
+
 datasheet: $(STAMP) layout-png
-	$(PYTHON) -m measure.plot build/signoff/culvane/spec build/crossings/spec doc
+	$(PYTHON) -m measure.plot $(SPEC) $(CROSSINGS) doc
+	$(PYTHON) -m measure.characteristics $(CONFIG) $(SPEC) "$(RUN)" doc/characteristics.rst
 
 layout: $(DRAWN:%=build/gds/%.gds) build/extracted/amplifier_core.joined.spice
 

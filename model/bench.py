@@ -16,9 +16,13 @@ from .stage import residue as model_residue
 
 ROOT = Path(__file__).resolve().parents[1]
 COMPARATOR_THRESHOLD_MV = 62.5
-# the first four judged conversions of the steps set: D = +1, -1, 0, -1, the largest residues of both signs
-STEPS = {"conversions": 6}
-ZERO_INPUT = {"conversions": 3, "d0": 0, "d1": 0, "d2": 0}
+# After the steps set's two settling conversions, the last of four at zero input gives the offset, and
+# four of the steps set follow (D = +1, -1, 0, -1, the largest residues of both signs). At ss, 1.08 V,
+# -40 C with fast passives the output common mode takes four conversions to settle from the deck's
+# start, and the differential residue moves with it, by about 0.4 mV for 40 mV.
+STAGE_RUN = {"conversions": 10, "d2": 0, "d3": 0, "d4": 0, "d5": 0,
+             "d6": 0.245, "d7": -0.075, "d8": 0.05, "d9": -0.245}
+ZERO_INPUT = 4
 
 
 def deck(source, header, netlist, parameters=None):
@@ -67,23 +71,24 @@ def simulate(name, source, parameters=None):
     return folder, text
 
 
-def stage_run(name, parameters):
-    folder, _ = simulate(name, "bench/steps.sp", parameters)
-    waves = read(folder / "steps.raw", benches.STAGE)
-    return benches.conversions(waves, skip=2)[1]
+def stage_run():
+    """Judged conversions of the whole stage: the zero-input ones, then the step set."""
+    folder, _ = simulate("stage", "bench/steps.sp", STAGE_RUN)
+    judged = benches.conversions(read(folder / "steps.raw", benches.STAGE), skip=2)[1]
+    zero, steps = judged[:ZERO_INPUT], judged[ZERO_INPUT:]
+    if len(steps) != STAGE_RUN["conversions"] - 2 - ZERO_INPUT or any(c.decision != 0 for c in zero):
+        raise MeasureError(f"the stage run gave {len(judged)} judged conversions, D = {[c.decision for c in judged]}")
+    return zero, steps
 
 
-def parameters():
-    """The stage's parameters at this corner, each from its own block run."""
+def parameters(zero):
+    """The stage's parameters at this corner, each from its own block run, the offset from zero input."""
     levels, gain_p, gain_n = gain_levels(simulate("open_loop", "bench/open_loop.sp")[1])
     noise = printed(simulate("noise", "bench/noise.sp")[1], ["feedback_factor", "input_noise_mv"])
     array = printed(simulate("array", "bench/array.sp")[1], ["input_gain", "reference_gain"])
     settling = printed(simulate("settling", "bench/settling.sp")[1], ["settling_tau_ns", "slew_rate_v_per_us"])
     clocks = printed(simulate("clocks", "bench/clocks.sp")[1], ["high_p2_ns", "lead_p2e_p2_ns"])
     trip = COMPARATOR_THRESHOLD_MV + printed(simulate("comparator", "bench/offset.sp")[1], ["offset_mv"])["offset_mv"]
-    zero = stage_run("zero_input", ZERO_INPUT)
-    if len(zero) != 1 or zero[0].decision != 0:
-        raise MeasureError(f"the zero-input run gave {len(zero)} conversions with D = {[c.decision for c in zero]}")
     return Stage(
         input_gain=array["input_gain"],
         reference_gain=array["reference_gain"],
@@ -93,7 +98,7 @@ def parameters():
         settling_tau_ns=settling["settling_tau_ns"],
         slew_rate_v_per_us=settling["slew_rate_v_per_us"],
         amplify_time_ns=clocks["high_p2_ns"] - clocks["lead_p2e_p2_ns"],
-        offset_mv=1e3 * zero[0].residue,
+        offset_mv=1e3 * zero[-1].residue,
         # the lower comparator is the upper one with its inputs swapped
         threshold_up_mv=trip,
         threshold_down_mv=-trip,
@@ -135,8 +140,8 @@ def main():
             print(f"model: {name} is not set; the bench runs under signoff", file=sys.stderr)
             return 2
     try:
-        stage = parameters()
-        judged = stage_run("steps", STEPS)
+        zero, judged = stage_run()
+        stage = parameters(zero)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -35,8 +35,9 @@ def samples(folder):
     return [(found[number]["offset_mv"], found[number]["gain_error_pct"]) for number in sorted(found)]
 
 
-def spread(stage, rows):
-    return np.array([sndr(with_gain_error(replace(stage, offset_mv=offset), gain / 100)) for offset, gain in rows])
+def spread(stage, rows, with_offset=True):
+    return np.array([sndr(with_gain_error(replace(stage, offset_mv=offset if with_offset else 0.0), gain / 100))
+                     for offset, gain in rows])
 
 
 def main(arguments=None):
@@ -50,12 +51,15 @@ def main(arguments=None):
     except MeasureError as error:
         print(f"model.mismatch: {error}", file=sys.stderr)
         return 1
-    values = spread(stage, rows)
-    for number, ((offset, gain), value) in enumerate(zip(rows, values), 1):
-        print(f"sample {number}: offset {offset:+.3f} mV, gain error {gain:+.4f} %, sndr {value:.2f} dB")
-    print(f"sndr_mean_db = {values.mean():.4g}")
-    print(f"sndr_lowest_db = {values.min():.4g}")
-    print(f"sndr_highest_db = {values.max():.4g}")
+    values, offset_free = spread(stage, rows), spread(stage, rows, with_offset=False)
+    for number, ((offset, gain), value, free) in enumerate(zip(rows, values, offset_free), 1):
+        print(f"sample {number}: offset {offset:+.3f} mV, gain error {gain:+.4f} %, "
+              f"sndr {value:.2f} dB, {free:.2f} dB without the offset")
+    for name, found in (("sndr", values), ("offset_free_sndr", offset_free)):
+        print(f"{name}_mean_db = {found.mean():.4g}")
+        print(f"{name}_lowest_db = {found.min():.4g}")
+        print(f"{name}_highest_db = {found.max():.4g}")
+    print(f"samples_below_56_db = {int(np.sum(values < 56))}")
     print(f"samples = {len(values)}")
     return 0
 

@@ -174,13 +174,13 @@ def test_garbled_simulation_output_fails(tmp_path, monkeypatch):
     levels = "".join(f"echo '{line}'\n" for line in LEVELS.splitlines())
     fake_ngspice(tmp_path, monkeypatch, levels + "echo 'feedback_factor = 0.29.3'\necho 'input_noise_mv = 0.1'\n")
     with pytest.raises(MeasureError, match="not a number"):
-        bench.parameters()
+        bench.parameters([])
 
 
 def test_missing_raw_file_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
     with pytest.raises(MeasureError, match="no raw file"):
-        bench.stage_run("steps", bench.STEPS)
+        bench.stage_run()
 
 
 def test_bench_needs_signoff(monkeypatch):
@@ -201,6 +201,8 @@ def test_mismatch_spread_from_each_sample():
     values = mismatch.spread(stage_at_corner, mismatch.samples(MISMATCH / "steps"))
     assert values[0] == pytest.approx(61.96, abs=0.1)
     assert values[2] < 30 < values[1] < values[0]
+    offset_free = mismatch.spread(stage_at_corner, mismatch.samples(MISMATCH / "steps"), with_offset=False)
+    assert offset_free[2] == pytest.approx(values[0]) and values[1] < offset_free[1] < values[0]
 
 
 def test_mismatch_sample_missing_in_between_fails(tmp_path):
