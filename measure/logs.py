@@ -57,3 +57,17 @@ def gain_levels(log):
     if np.any(np.diff(table[:, 0]) == 0):
         raise MeasureError("open_loop printed one output level twice")
     return table[:, 0], table[:, 1], table[:, 2]
+
+
+def sample_runs(folder, corner=None):
+    """Run folders of a mismatch run (CORNER_sample_N), in sample order, numbered 1 to N with no gap."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"no folder {folder}")
+    pattern = re.compile((re.escape(corner) if corner else ".+") + r"_sample_(\d+)")
+    found = {int(match.group(1)): run for run in folder.iterdir() if (match := pattern.fullmatch(run.name))}
+    if not found:
+        raise MeasureError(f"no sample runs in {folder}")
+    if sorted(found) != list(range(1, len(found) + 1)):
+        raise MeasureError(f"the samples in {folder} are not numbered 1 to {len(found)}")
+    return [found[number] for number in sorted(found)]

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from .benches import STAGE, conversions
-from .logs import gain_levels, number, printed, text
+from .logs import gain_levels, number, printed, sample_runs, text
 from .waves import MeasureError, read
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -93,17 +93,10 @@ def noise_density(folder):
 
 def offsets(spec, corner="ss_cold", least=OFFSET_SAMPLES):
     """Comparator offsets (mV) of the samples CORNER_sample_1 ... of SPEC/offset, at least `least` of them."""
-    numbers = []
-    for folder in (Path(spec) / "offset").glob(f"{corner}_sample_*"):
-        suffix = folder.name[len(f"{corner}_sample_") :]
-        if suffix.isdigit():
-            numbers.append(int(suffix))
-    if len(numbers) < least:
-        raise MeasureError(f"{len(numbers)} offset samples at {corner} in {Path(spec) / 'offset'}, {least} needed")
-    count = max(numbers)
-    return np.array(
-        [logged(Path(spec) / "offset" / f"{corner}_sample_{n}" / "run.log", "offset_mv") for n in range(1, count + 1)]
-    )
+    runs = sample_runs(Path(spec) / "offset", corner)
+    if len(runs) < least:
+        raise MeasureError(f"{len(runs)} offset samples at {corner} in {Path(spec) / 'offset'}, {least} needed")
+    return np.array([logged(run / "run.log", "offset_mv") for run in runs])
 
 
 def spread(values):

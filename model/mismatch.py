@@ -1,12 +1,10 @@
 import argparse
-import re
 import sys
 from dataclasses import fields, replace
-from pathlib import Path
 
 import numpy as np
 
-from measure.logs import printed, text
+from measure.logs import printed, sample_runs, text
 from measure.waves import MeasureError
 
 from .converter import sndr
@@ -23,16 +21,8 @@ def corner_stage(log):
 
 def samples(folder):
     """Offset (mV) and gain error (%) of each sample of a mismatch steps run, in sample order."""
-    found = {}
-    for run in Path(folder).glob("*_sample_*"):
-        match = re.fullmatch(r".+_sample_(\d+)", run.name)
-        if match:
-            found[int(match.group(1))] = printed(text(run / "post.log"), ["offset_mv", "gain_error_pct"])
-    if not found:
-        raise MeasureError(f"no sample runs in {folder}")
-    if sorted(found) != list(range(1, len(found) + 1)):
-        raise MeasureError(f"the samples in {folder} are not numbered 1 to {len(found)}")
-    return [(found[number]["offset_mv"], found[number]["gain_error_pct"]) for number in sorted(found)]
+    found = [printed(text(run / "post.log"), ["offset_mv", "gain_error_pct"]) for run in sample_runs(folder)]
+    return [(sample["offset_mv"], sample["gain_error_pct"]) for sample in found]
 
 
 def spread(stage, rows, with_offset=True):

@@ -105,7 +105,7 @@ def test_fewer_than_40_offsets_fail():
 def test_offset_sample_missing_in_between_fails(tmp_path):
     shutil.copytree(PLOT / "offset", tmp_path / "offset")
     (tmp_path / "offset" / "ss_cold_sample_2").rename(tmp_path / "offset" / "ss_cold_sample_4")
-    with pytest.raises(MeasureError, match="ss_cold_sample_2"):
+    with pytest.raises(MeasureError, match="not numbered 1 to 3"):
         plot.offsets(tmp_path, least=3)
 
 
