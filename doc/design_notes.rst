@@ -115,6 +115,24 @@ Noise integration in ngspice
 
 ngspice's ``onoise_total`` came out orders of magnitude too high for the noise bench, and also for a plain RC network with a known answer. The noise bench integrates the output noise density itself.
 
+Closed-loop step bench
+----------------------
+
+The model takes its settling time constant and slew rate from bench/settling.sp, the amplifier core in the amplify-phase network of loop_gain with a whole reference stepped onto the CS1 bottoms. Its first form held the summing nodes and outputs at vcm through 1e9 H, as loop_gain does for its ac analysis, and every transient stopped at the first time point ('timestep too small', trouble with node iref), with gear or trapezoidal integration and with a shunt on every node. With 1e3 H the run goes through, and over the 100 ns after the step such an inductor moves less than 1 aC. The floating nodes that the network holds through its own 1e9 H inductors (the joined CS2 bottoms and the next stage's floating plates) still move as the transient starts, and the residue with them by about 15 mV (extracted core) and 35 mV (schematic). From 30 ns on it is within 3 uV, so the step comes at 40 ns. At tt the step settles with 3.5 ns from 1 % to 0.1 % of its size (3.1 ns on the schematic core) and is within 0.5 uV of its final value 45 ns after the step.
+
+A form of the bench that holds the level-shift and booster capacitors by their charge, as the stage does, was tried at tt: the phases come through stdcells and the refresh runs for 5 ns before p1a falls. Its residue kept rising by about 10 mV/us after the step, which the stage does not show (a 400 ns clock run of the whole stage moves by 9 uV over the last 150 ns of a 200 ns amplify phase), so its figures were not used.
+
+Model against the transistors
+-----------------------------
+
+The first model runs at the four corners (commit 3e8a620, model bench at each corner, design unchanged) agree with the transistors' step set within 0.0155 % FS (tt), 0.0275 % FS (ss_cold), 0.0147 % FS (ss_hot) and 0.0148 % FS (ff_cold). The largest differences are at the two largest residues, where the transistors' error is 0.02 % FS to 0.03 % FS above the model's. Fitting the stage's four judged residues with an input gain error, a reference gain error and an offset gives +0.016 % and +0.035 % at tt, +0.016 % and +0.013 % at ss_cold and +0.021 % and +0.042 % at ff_cold, against -0.014 %, 0.000 %, -0.013 %, 0.000 %, -0.009 % and +0.007 % in the model. At ss_hot the fit gives -0.023 % and -0.026 % against -0.021 % and -0.008 %.
+
+Two runs at tt and ss_hot separate part of it. A steps run at tt with the clock period at 400 ns (200 ns of amplify, schematic bias and extracted core and array) gives a settled transfer with an input gain error of +0.015 %, a reference gain error of +0.031 % and an offset of +5 uV, so the stage's static gain is about 0.03 % above what the array's charge equations and the open-loop gain give. In that run the differential summing-node voltage at the end of amplify differs by 0.5 uV between the residues of +0.24 V and -0.24 V, where 86 dB of gain would move it by 22 uV, while in the settling bench, whose held nodes are sources, it moves by 13 uV for a 0.25 V step as 86 dB predicts. In the stage, whose held nodes are capacitors, the amplifier behaves as if its gain were far higher, and even with no finite-gain error at all the stage's gain would stand 0.013 % above the array's. A charge balance of the array's islands between p1a falling and p2e falling, from the array bench's capacitance matrix and the node voltages of that run, shows the islands losing charge in proportion to the residue (about 0.023 % of it), and the charge taken by the level-shift capacitors does not account for it at the microvolt level, which is within the simulator's tolerance at reltol 1e-4. The cause of the higher static gain was not found. At ss_hot the transistor residue of the +0.24 V step is still moving at the end of amplify: it changes by 11 uV in the last 0.5 ns and extrapolates to its final value with a time constant of about 5.7 ns, against the settling bench's 4.7 ns, so about 67 uV of that conversion's error is settling that the model does not predict. At ss_hot the two differences have opposite signs and the agreement there is the best of the four corners.
+
+The first crossings run of the model bench (design of commit 3e8a620) missed the agreement row at slow_fast_passives (0.078 % FS) and sf_cold (0.040 % FS). The offset came from a separate three-conversion run at zero input, and at those crossings its third conversion was taken while the output common mode was still 60 mV below vcm (slow_fast_passives) and moving from the deck's start. It gave offsets of +0.29 mV and +0.14 mV, against +0.03 mV and -0.04 mV fitted to the eight settled conversions of the steps bench at the same crossings. At slow_fast_passives the output common mode in the steps run is -80, -102, -39 and -6 mV from vcm in its first four conversions. With one whole-stage run of eight conversions (the two settling conversions of the steps set, two at zero input, whose second gave the offset, and four of the steps set) the agreement was 0.0120 % FS at tt, 0.0209 % FS at ss_cold and 0.0186 % FS at sf_cold, but 0.064 % FS at slow_fast_passives. There the residue error at zero input falls by about half a conversion from the deck's start: +0.81, +0.42, +0.22, +0.12 and +0.06 mV at conversions 0, 2, 3, 4 and 5, while the output common mode rises from 80 mV below vcm to 9 mV above it, about 0.4 mV of differential residue for 40 mV of common mode. The model bench now makes one run of ten conversions, with four at zero input and the offset from the last, which gives 0.035 % FS at slow_fast_passives, with an offset of +0.055 mV taken while the error at zero input was still halving from one conversion to the next. At the four corners of the clean-clone run of commit 6ae41db the ten-conversion run gives 0.0125 % FS (tt), 0.0212 % FS (ss_cold), 0.0112 % FS (ss_hot) and 0.0144 % FS (ff_cold). The slow_fast_passives crossing stays a miss of the model bench. The cause of the slow start there was not separated (the earlier slow starts at ss_cold came from the bias lines and the refresh switches, above), and a start that settles in fewer conversions is a change of the stage, not of the model.
+
+The first form of the model took the array's gain from its unit ratios (cs1/cf and cs2/cf) and gave the same agreement at tt to 0.0001 % FS. The model now takes the input and reference gains of the array bench's charge equations, which include every coupling of the extracted array.
+
 Open items
 ----------
 

@@ -16,10 +16,9 @@ from .stage import residue as model_residue
 
 ROOT = Path(__file__).resolve().parents[1]
 COMPARATOR_THRESHOLD_MV = 62.5
-# After the steps set's two settling conversions, the last of four at zero input gives the offset, and
-# four of the steps set follow (D = +1, -1, 0, -1, the largest residues of both signs). At ss, 1.08 V,
-# -40 C with fast passives the output common mode takes four conversions to settle from the deck's
-# start, and the differential residue moves with it, by about 0.4 mV for 40 mV.
+# Four conversions at zero input follow the two that settle the steps set, the last gives the offset,
+# and four of the steps set follow (D = +1, -1, 0, -1). At ss, 1.08 V, -40 C with fast passives the
+# output common mode, and the residue with it, settles over four conversions from the deck's start.
 STAGE_RUN = {"conversions": 10, "d2": 0, "d3": 0, "d4": 0, "d5": 0,
              "d6": 0.245, "d7": -0.075, "d8": 0.05, "d9": -0.245}
 ZERO_INPUT = 4

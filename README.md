@@ -22,7 +22,7 @@ The amplifier core (both inverters, their boosters and level-shift capacitors) a
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit f198fe9 in a clean clone with an empty HOME, on this machine's eight cores, which it shared for its first 25 minutes with the last sample of the mismatch run, at the lowest priority. signoff ended SIGNOFF PASS for both drawn blocks and SIGNOFF OPEN for the stage, with only model_agreement open, and the exit code was 0. In that run the amplifier core and the capacitor array are extracted from their layouts (capacitance only, the core's fingers joined into its devices by layout/join_fingers.py), and the other blocks are schematic netlists with estimated wire loads. The Python model is not built. The worst corner is named, and the other corners are in the run's spec/values.csv.
+Every figure below comes from one `.ci/run` of commit 6ae41db in a clean clone with an empty HOME, on this machine's eight cores, which it had to itself. signoff ended SIGNOFF PASS for the stage and for both drawn blocks, and the exit code was 0. In that run the amplifier core and the capacitor array are extracted from their layouts (capacitance only, the core's fingers joined into its devices by layout/join_fingers.py), and the other blocks are schematic netlists with estimated wire loads. The model rows come from the Python model (model/), whose parameters come from block runs at each corner, against the whole stage's transistors with the same extracted core and array. The worst corner is named. doc/datasheet.rst gives every row at every corner from the same run.
 
 | Row | Netlist | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|---|
@@ -39,8 +39,9 @@ Every figure below comes from one `.ci/run` of commit f198fe9 in a clean clone w
 | function (ramp) | extracted | ≤ 0.1 % FS | 0.021 % FS | ff_cold | met |
 | local_loops (local_loops) | schematic | ≥ 45 deg | 68.4 deg | ff_cold | met |
 | startup (startup) | extracted | ≤ 0.1 % FS | 0.018 % FS | ss_hot | met |
-| model_agreement (model) | | ≤ 0.03 % FS | none | | not built, pending |
-| model_sndr, stretch | | ≥ 56 dB | none | | not built |
+| model_agreement (model) | model against extracted | ≤ 0.03 % FS | 0.021 % FS | ss_cold | met |
+| model_residue_error (model), own row | model | ≤ 0.1 % FS | 0.026 % FS | ss_hot | met |
+| model_sndr (model), stretch | model | ≥ 56 dB | 59.3 dB | ss_hot | met |
 | residue_range (range), stretch | schematic | ≤ 250 mV | 150 mV, 40 samples | ss_cold | met |
 | switch_stress (steps, judged conversions), own row | extracted | ≤ 1 of vdd | 0.935 of vdd | ss_cold | met |
 | function_at_power (power run), own row | extracted | ≤ 0.1 % FS | 0.010 % FS | tt | met |
@@ -52,9 +53,11 @@ Every figure below comes from one `.ci/run` of commit f198fe9 in a clean clone w
 | dc_gain (amplifier_core configuration) | extracted | ≥ 76 dB | 80.9 dB | ss_hot | met |
 | residue_error (capacitor_array configuration, array) | extracted | ≤ 0.1 % FS | 0.057 % FS, 40 samples | tt | met |
 
+Every transistor figure in the run's values.csv equals, to the digit, that of a `signoff run` of commit 61599e8, the same design before the model was added. The model agrees with the transistors within 0.0125 % FS (tt), 0.0212 % FS (ss_cold), 0.0112 % FS (ss_hot) and 0.0144 % FS (ff_cold). The model section below and doc/design_notes.rst (model against the transistors) say what it does not capture.
+
 The figures at ss_cold of the earlier revisions (0.080 % FS of residue error in the clean-clone run of commit 3bbd0e8) came from a start that had not settled, and two runs whose start had settled gave 0.108 % FS and 0.112 % FS. The cause was the cascode park switch of each booster, whose boost was too small at ss_cold to hold cn at vcasn, so the outputs were reset unequally; the slow start came from the level-shift refresh switches, also short of boost, and the 40 uA sink of the vcm buffer. Their boot capacitors are now 0.2 pF and the sink 80 uA (doc/design_notes.rst, park and refresh switches at ss_cold). In this run every corner's steps figure is at most 0.027 % FS, the startup figure at ss_cold is 0.007 % FS against 0.090 % FS, and the power rises by about 0.05 mW.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the .noise of the amplify phase to the sampled kT/C terms: 1.5 kT/C of the sampling phase, the summing-node parasitic, and the refresh of every capacitor-held node of the amplifier through its transfer to the output. Every capacitance, the feedback factor and the residue gain in those terms are measured in the circuit at the corner. The residue_range figure (stretch) is computed from the sub-ADC's decisions alone, so the stage's own offset under mismatch (the inverters' input offset over beta and the switch charge) is not in it; the whole-stage mismatch run below gives that offset. The planted layout fault, a summing-node route run over the other side's output in the array, was caught in the same run by the array's residue_error row. Of the two planted circuit faults (tests/faults), the swapped DAC references rerun the five-conversion power run at tt and were caught there by function_at_power, and the D = 0 select decoded without dn reruns the decide bench at tt and was caught by select_decode.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the .noise of the amplify phase to the sampled kT/C terms: 1.5 kT/C of the sampling phase, the summing-node parasitic, and the refresh of every capacitor-held node of the amplifier through its transfer to the output. Every capacitance, the feedback factor and the residue gain in those terms are measured in the circuit at the corner. The residue_range figure (stretch) is computed from the sub-ADC's decisions alone, so the stage's own offset under mismatch (the inverters' input offset over beta and the switch charge) is not in it; the whole-stage mismatch run below gives that offset. The planted layout fault, a summing-node route run over the other side's output in the array, was caught in the same run by the array's residue_error row (0.133 % FS). Of the three planted circuit faults (tests/faults), the swapped DAC references rerun the five-conversion power run at tt and were caught there by function_at_power, the D = 0 select decoded without dn reruns the decide bench at tt and was caught by select_decode, and the n-side summing-node dummy wired to xp reruns the model bench at every corner and was caught by model_residue_error (0.51 % FS to 0.86 % FS, through the model's offset).
 
 open_loop holds every capacitor-held node of the amplifier (the split gates on CB and the booster inputs) with a source in series with its capacitor, at the voltage that the refresh leaves on it. In the stage these nodes float for the 50 ns of amplify. With an inductor in place of the source, at the bench's 100 Hz test frequency the leakage of the off refresh switches shunts the 0.3 pF booster inputs at ff and 85 C and reads as lost gain (70.0 dB). The settle bench, run once on the schematic at ff, 1.08 V, 85 C on the design of commit 7accc63 (before the node-target legs were changed) (its probes of the core's inner nets are built in a loop, which signoff does not rename for the extracted core), shows the held voltages move by at most 1.2 mV in the settled 24 ns of an amplify phase (node B's booster input, 2.3 mV over the phase), while the residue moves by 0.0013 % FS over the last 4.5 ns. The window covers vcm ± 0.155 V about the bias's dc level of vcm, the swing plus the 30 mV allowed for the output common mode.
 
@@ -66,13 +69,21 @@ The whole-stage decks take their operating point from gmin and source stepping w
 
 ![One conversion of the steps run at tt](doc/steps_tt.png)
 
-The two plots are made by `make plots` (measure/plot.py) from the raw files of the clean-clone run of commit f198fe9, with the core and array extracted.
+The two plots, and the other curves of doc/datasheet.rst, are made by `make datasheet` (measure/plot.py) from the raw files and logs of the clean-clone run of commit 6ae41db, with the core and array extracted.
+
+## Model
+
+model/stage.py is the stage as its charge-transfer equations: the comparators' thresholds decide D, the array's input and reference gains take the input and the reference onto the residue, each inverter's open-loop gain at its output level and the feedback factor give the finite-gain error, the stage's offset is added, and the residue settles over the amplify time by a slew rate and a time constant. model/converter.py puts an ideal 9-bit back end after it and gives the SNDR of a full-scale tone at 4.978 MHz (2039 cycles in 4096 samples), with the stage's input-referred noise drawn from a fixed seed. The equations are in doc/datasheet.rst.
+
+The model bench (`python3 -m model.bench`, one command bench of signoff/culvane.toml) takes every parameter from a block run at the corner through the corner's header and the configured netlists: the array's gains from bench/array.sp, the feedback factor and noise from bench/noise.sp, the open-loop gain at nine output levels from bench/open_loop.sp, the time constant and slew rate from bench/settling.sp (a 0.25 V step of the amplify-phase network with the next-stage load), the amplify time from bench/clocks.sp, the comparator threshold from bench/offset.sp, and the offset from the last of four conversions at zero input in its own whole-stage run of bench/steps.sp. The same run then converts four inputs of the steps set, whose residue errors the model is compared with. `make model` prints the parameters and figures at a corner (`make model CORNER=ss VDD=1.08 T=-40`). The model bench took 4.1 min to 4.6 min a corner in the clean-clone run.
+
+The agreement is met at every corner, but two effects are not in the model. The transistor stage's settled gain stands about 0.03 % above the model's at tt, ss_cold and ff_cold: a run at tt with a 400 ns clock (200 ns of amplify) gives an input gain error of +0.015 % and a reference gain error of +0.031 % against the model's -0.014 % and 0.000 %. At ss_hot the transistor residue is still settling when p2e falls, with a time constant of about 5.7 ns against the settling bench's 4.7 ns. The cause of the first was not found (doc/design_notes.rst, model against the transistors).
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench and the whole-stage steps bench once at the crossings of the specification's ranges (sweeps/crossings.toml, outside CI), with the drawn core and array extracted. slow_cold is ss at 1.08 V and -40 C with wcs passives, fast_hot_low ff at 1.08 V and 85 C with bcs passives, slow_fast_passives ss at 1.08 V and -40 C with bcs passives, fast_slow_passives ff at 1.32 V and -40 C with wcs passives, and sf and fs are at 1.08 V with typical passives. The figures come from one `signoff sim` run of the configuration on the design of commit 2bac09d, made while the whole-stage mismatch run below shared the machine. The switch, clocks and decide blocks have not changed since commit 9f78dc1, and their figures were printed again to the digits shown.
+`make crossings` runs each block's shortest bench, the whole-stage steps bench and the model bench once at the crossings of the specification's ranges (sweeps/crossings.toml, outside CI), with the drawn core and array extracted. slow_cold is ss at 1.08 V and -40 C with wcs passives, fast_hot_low ff at 1.08 V and 85 C with bcs passives, slow_fast_passives ss at 1.08 V and -40 C with bcs passives, fast_slow_passives ff at 1.32 V and -40 C with wcs passives, and sf and fs are at 1.08 V with typical passives. The figures come from one `signoff sim` run of the configuration on commit dc5cd81 (build/crossings), which had the machine to itself and took 11 minutes. Every figure of the blocks and the steps bench equals that of the run on the design of commit 2bac09d that the earlier revisions of this table gave, and the switch, clocks and decide blocks have not changed since commit 9f78dc1.
 
-Every case is met. The worst is the steps residue error at slow_fast_passives, 0.086 % FS, in the first judged conversion (+0.43 mV), while the output common mode there is still settling from the deck's start; its later conversions are within 0.08 mV. The miss of the design of commit 3bbd0e8 at that crossing (0.119 % FS) came from the park and refresh switches (doc/design_notes.rst, park and refresh switches at ss_cold).
+Every case is met but one. The model bench misses the agreement row at slow_fast_passives, 0.035 % FS against 0.03 % FS. There the stage's residue error at zero input halves from one conversion to the next after the deck's start (+0.42, +0.22, +0.12 and +0.06 mV), while the output common mode rises from 80 mV below vcm to 9 mV above it, and the model's offset is taken from the last of those conversions. A first model bench with a separate three-conversion run at zero input had missed at sf_cold too (0.040 % FS) and at slow_fast_passives by 0.078 % FS (doc/design_notes.rst, model against the transistors). The slow start is the stage's, and no change of the stage was made for it. The worst steps figure is the residue error at slow_fast_passives, 0.086 % FS, in the first judged conversion (+0.43 mV), while the output common mode there is still settling from the deck's start; its later conversions are within 0.08 mV.
 
 | Bench, figure (limit) | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -89,6 +100,8 @@ Every case is met. The worst is the steps residue error at slow_fast_passives, 0
 | steps, residue error (% FS, 0.1) | 0.014 | 0.025 | 0.086 | 0.020 | 0.044 | 0.020 | 0.022 | 0.015 |
 | steps, switch stress (of vdd, 1) | 0.935 | 0.895 | 0.953 | 0.929 | 0.932 | 0.924 | 0.918 | 0.912 |
 | steps, p1 to p2 gap (ns, 0.8 to 3) | 2.08 | 1.78 | 2.07 | 1.09 | 1.76 | 2.06 | 1.76 | 2.09 |
+| model, agreement with the transistors (% FS, 0.03) | 0.021 | 0.012 | 0.035 | 0.011 | 0.024 | 0.008 | 0.018 | 0.011 |
+| model, residue error (% FS, 0.1) | 0.021 | 0.026 | 0.025 | 0.020 | 0.025 | 0.025 | 0.019 | 0.025 |
 
 ## Mismatch
 
@@ -101,7 +114,16 @@ Every case is met. The worst is the steps residue error at slow_fast_passives, 0
 | residue error (% FS) | 0.62 | 0.43 | 1.97 | 13 |
 | residue error with the offset taken out (% FS) | 0.027 | 0.016 | 0.081 | 23 |
 
-38 of the 40 samples miss 0.1 % FS of residue error, and every one of them misses on its offset. With each sample's own offset taken out, the worst error is 0.081 % FS (sample 23, whose gain error of -0.092 % is the largest), so gain error and the nonlinear part stay within the limit in every sample. The offset is what the stage adds to the converter's own offset, about 1.8 mV sigma referred to the input. Its size is that of a millivolt of trip-point mismatch between the two inverters divided by the feedback factor, but no run has separated that from the mismatch of the switch charge. The switch stress over the judged conversions is 0.926 to 0.929 of vdd in every sample. The same run on the design of commit 3bbd0e8 gave an offset sigma of 3.51 mV and a worst offset-free error of 0.071 % FS.
+38 of the 40 samples miss 0.1 % FS of residue error, and every one of them misses on its offset. With each sample's own offset taken out, the worst error is 0.081 % FS (sample 23, whose gain error of -0.092 % is the largest), so gain error and the nonlinear part stay within the limit in every sample. The offset is what the stage adds to the converter's own offset, about 1.8 mV sigma referred to the input. Its size is that of a millivolt of trip-point mismatch between the two inverters divided by the feedback factor, but no run has separated that from the mismatch of the switch charge. The switch stress over the judged conversions is 0.926 to 0.929 of vdd in every sample. The same run on the design of commit 3bbd0e8 gave an offset sigma of 3.51 mV and a worst offset-free error of 0.071 % FS. A second run of `make mc`, on commit 3e8a620 (the same design) while the crossings run shared the machine, gave the same figures to the digits above.
+
+`make mc-sndr` puts each sample's offset and gain error, as fitted above, into the model of the stage at tt (a model bench run of commit dc5cd81 at tt, whose own SNDR is 59.5 dB) and gives the converter's SNDR for the full-scale tone.
+
+| Figure | Mean | Lowest | Highest | Samples below 56 dB |
+|---|---|---|---|---|
+| model SNDR with each sample's offset and gain error (dB) | 55.7 | 45.9 | 59.4 | 18 of 40 |
+| the same with the offset taken out (dB) | 59.5 | 59.3 | 59.6 | 0 of 40 |
+
+The offset is what costs the SNDR. A full-scale tone takes the residue to full scale at its peaks, and the ideal back end clips whatever an offset pushes past it, so 2 mV of offset costs about 2 dB and the 9.8 mV of sample 13 costs 13.6 dB. With the offset taken out, as a back end with range beyond full scale or a trimmed offset would do, every sample is within 0.3 dB of the stage without mismatch, so the gain errors cost little. The stretch row model_sndr holds the stage without mismatch, and the spread over mismatch is not a row.
 
 ## Layout
 
@@ -120,22 +142,22 @@ The array bench measures the capacitance matrix of the extracted array by AC ana
 
 ## Run time
 
-report.json gives the seconds of each check, not of each bench, so the table below gives the wall time of each ngspice run, read from its run folder, in the clean-clone `.ci/run` of commit f198fe9. The last sample of the whole-stage mismatch run shared the machine with it, at the lowest priority, for its first 25 minutes.
+report.json gives the seconds of each check, not of each bench, so the table below gives the wall time of each run, from the first to the last file of its run folder, in the clean-clone `.ci/run` of commit 6ae41db, which had the machine's eight cores to itself.
 
 | Bench | Runs | Wall time of all runs | Longest run |
 |---|---|---|---|
-| startup | 4 | 43 min | 12.1 min (ff_cold) |
-| ramp | 4 | 35 min | 8.9 min (tt) |
-| steps | 4 | 25 min | 6.5 min (ff_cold) |
-| offset | 40 | 25 min | 0.8 min |
-| range | 40 | 23 min | 0.7 min |
-| cmsweep | 4 | 23 min | 5.9 min (ff_cold) |
-| decide | 4 | 9 min | 2.4 min (tt) |
-| power | 1 | 3.3 min | 3.3 min |
-| faults (the power run and the decide run at tt) | 2 | 5.2 min | 3.2 min |
-| noise, open_loop, loop_gain, local_loops | 17 | 3 min | 0.4 min |
+| startup | 4 | 24.1 min | 6.3 min (tt) |
+| ramp | 4 | 21.5 min | 5.6 min (ff_cold) |
+| model (block runs and a ten-conversion whole-stage run) | 4 | 17.6 min | 4.6 min (ff_cold) |
+| steps | 4 | 16.1 min | 4.3 min (ff_cold) |
+| cmsweep | 4 | 15.1 min | 3.9 min (ss_cold) |
+| offset | 40 | 11.2 min | 0.3 min |
+| range | 40 | 10.3 min | 0.3 min |
+| decide | 4 | 4.1 min | 1.1 min (ss_hot) |
+| power | 1 | 2.3 min | 2.3 min |
+| noise, open_loop, loop_gain, local_loops | 17 | 1.5 min | 0.2 min |
 
-The whole `.ci/run` took 29 minutes (15:35:11 to 16:04:00) and ended with exit code 0: about 1.5 minutes for each drawn block's configuration, 25 minutes (1481 s) for the stage's spec check, 3.2 minutes (190 s) for the two planted circuit faults and 10 s for pytest. A second clean-clone run, of commit 5362631 (comments only changed), had the machine to itself, gave the same values.csv for the stage and took 31 minutes (16:09:05 to 16:39:47, exit code 0), 26.5 of them (1590 s) in the spec check. The run time is at the aim of 30 minutes, not below it. The clean-clone run of commit 3bbd0e8 had taken 63 minutes. Three changes brought the time down: the drawn core is simulated from Magic's extraction with the fingers of each device joined into one device (264 devices to 108, layout/join_fingers.py; a power run at tt went from 9 to 5 minutes), the power run has five conversions instead of seven, and the fault that decodes the D = 0 select without dn is caught on the decide bench instead of the stage's power run. The clean-clone run of commit 2bac09d, with the first change alone, took 33 minutes (24.6 in the spec check, 7.5 in the faults). The spec check is now bounded by its total simulation (189 minutes on eight cores) more than by its longest run. Looser simulator tolerances were measured in an earlier revision and not taken (doc/design_notes.rst, whole-stage run time).
+The whole `.ci/run` took 26.2 minutes of wall time and 150 minutes of CPU, and ended with exit code 0: about half a minute for each drawn block's configuration, 15.8 minutes (950 s) for the stage's spec check, 9.8 minutes (587 s) for the three planted circuit faults and 10 s for pytest. The faults' time is about the sum of their runs (the power run 2.3 minutes, the decide run 1.1 minutes, and the model bench at four corners together 4.6 minutes), so they ran one after another. The spec check without the model bench took 15.5 minutes (927 s) in a `signoff run` of commit 61599e8 on the same machine, and the clean-clone run of commit 3e8a620, whose model bench made two shorter whole-stage runs, took 26.6 minutes. The clean-clone runs of commits f198fe9 and 5362631 had taken 29 and 31 minutes, with 25 and 26.5 of them in the spec check; the design is the same, and the difference was not traced. On two cores the spec check's 124 minutes of simulation would take about 62 minutes, inside the 120 minutes that CI allows.
 
 ## Use
 
@@ -144,7 +166,7 @@ Two commands set up a fresh machine and run the stage:
     make sim      # steps and ramp at CORNER, VDD and T (default tt), for example make sim CORNER=ss VDD=1.08 T=-40
     make test     # the layout, signoff run on every configuration in signoff/, then the measurement tests
 
-`make layout` builds the two GDS files that every run simulates extracted and the core's extracted netlist with its fingers joined, `make cmsweep` runs the common-mode sweep, `make mc` the mismatch runs and `make crossings` the crossings. These commands install the Python packages of `requirements.txt` first. The raw files are read by measure/waves.py, which takes the binary format that ngspice writes.
+`make layout` builds the two GDS files that every run simulates extracted and the core's extracted netlist with its fingers joined, `make model` prints the model's parameters and figures at CORNER, VDD and T, `make cmsweep` runs the common-mode sweep, `make mc` the mismatch runs, `make mc-sndr` the model's SNDR over the samples of `make mc`, and `make crossings` the crossings. `make datasheet` draws the curves of doc/datasheet.rst and writes its tables (doc/characteristics.rst) from the last `signoff run` of the stage and the last `make crossings`. These commands install the Python packages of `requirements.txt` first. The raw files are read by measure/waves.py, which takes the binary format that ngspice writes.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, KLayout's Python module (in `$PYTHON_EXE`, or `python3`) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints first.
 
@@ -168,9 +190,10 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 |---|---|
 | netlist | one SPICE subcircuit a block, mdac_stage at the top |
 | bench | ngspice testbenches, one a row or block, and the shared stage fixture in bench/lib |
-| measure | Python measurement of the whole-stage raw files (residue, decision, phase order, power) |
+| measure | Python measurement of the whole-stage raw files (residue, decision, phase order, power), and the datasheet's curves and tables |
+| model | the Python model of the stage and of a converter with it in front, its bench, and the SNDR over mismatch samples |
 | signoff | the sign-off configurations of the stage and of the two drawn blocks, their locked limits and the pending list |
-| tests | measurement tests on synthetic waveforms, and planted faults |
-| doc | design review, design notes, plots made by measure/plot.py and layout/png.py |
+| tests | measurement and model tests on synthetic inputs, and planted faults |
+| doc | datasheet, design review, design notes, plots made by measure/plot.py and layout/png.py |
 | layout | one KLayout script a drawn block, the picture script, and the finger join of the core's extraction (join_fingers.py, with its extraction configuration magic.toml) |
 | sweeps | configurations of the crossings and the whole-stage mismatch run, outside CI |
