@@ -2,7 +2,6 @@ import numpy as np
 
 from . import stage as stage_model
 
-SAMPLE_RATE_HZ = 10e6
 BITS = 10
 
 
@@ -37,7 +36,3 @@ def sndr(stage, points=4096, cycles=2039, seed=1):
     """SNDR of a full-scale tone near Nyquist, with the stage's noise drawn from a fixed seed."""
     rng = np.random.default_rng(seed)
     return sndr_db(convert(stage, tone(points, cycles), rng), cycles)
-
-
-def tone_frequency_hz(points=4096, cycles=2039):
-    return SAMPLE_RATE_HZ * cycles / points
