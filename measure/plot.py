@@ -198,10 +198,6 @@ def _draw_transfer(judged, output):
     _save(figure, output)
 
 
-def transfer(ramp_raw, output):
-    _draw_transfer(_ramp(ramp_raw), output)
-
-
 def _draw_settling(waves, output):
     time = waves.time * 1e9
     window = (time > 240) & (time < 310)
@@ -217,10 +213,6 @@ def _draw_settling(waves, output):
     lower.set_yticks(range(len(phases)), phases)
     lower.set_xlabel("time (ns)")
     _save(figure, output)
-
-
-def settling(steps_raw, output):
-    _draw_settling(read(steps_raw, STAGE), output)
 
 
 def draw_open_loop_gain(curves, output):
