@@ -157,7 +157,7 @@ report.json gives the seconds of each check, not of each bench, so the table bel
 | power | 1 | 2.3 min | 2.3 min |
 | noise, open_loop, loop_gain, local_loops | 17 | 1.5 min | 0.2 min |
 
-The whole `.ci/run` took 26.2 minutes of wall time and 150 minutes of CPU, and ended with exit code 0: about half a minute for each drawn block's configuration, 15.8 minutes (950 s) for the stage's spec check, 9.8 minutes (587 s) for the three planted circuit faults and 10 s for pytest. The faults' time is about the sum of their runs (the power run 2.3 minutes, the decide run 1.1 minutes, and the model bench at four corners together 4.6 minutes), so they ran one after another. The spec check without the model bench took 15.5 minutes (927 s) in a `signoff run` of commit 61599e8 on the same machine, and the clean-clone run of commit 3e8a620, whose model bench made two shorter whole-stage runs, took 26.6 minutes. The clean-clone runs of commits f198fe9 and 5362631 had taken 29 and 31 minutes, with 25 and 26.5 of them in the spec check; the design is the same, and the difference was not traced. On two cores the spec check's 124 minutes of simulation would take about 62 minutes, inside the 120 minutes that CI allows.
+The whole `.ci/run` took 26.2 minutes of wall time and 150 minutes of CPU, and ended with exit code 0: about half a minute for each drawn block's configuration, 15.8 minutes (950 s) for the stage's spec check, 9.8 minutes (587 s) for the three planted circuit faults and 10 s for pytest. The faults' time is about the sum of their runs (the power run 2.3 minutes, the decide run 1.1 minutes, and the model bench at four corners together 4.6 minutes), so they ran one after another. The spec check without the model bench took 15.5 minutes (927 s) in a `signoff run` of commit 61599e8 on the same machine, and the clean-clone run of commit 3e8a620, whose model bench made two shorter whole-stage runs, took 26.6 minutes. The clean-clone runs of commits f198fe9 and 5362631 had taken 29 and 31 minutes, with 25 and 26.5 of them in the spec check; the design is the same, and the difference was not traced. A second clean-clone run, of commit 1e8ca22 (the measurement refactor of commit dc5cd81 and documents after 6ae41db), gave the same values.csv for the stage and took 29.1 minutes of wall time and 168 minutes of CPU (1048 s in the spec check, 649 s in the faults), with the machine otherwise idle but for a few short test runs. So CI stays within the 30-minute aim on eight cores, by one to four minutes. On two cores the spec check's 124 minutes of simulation would take about 62 minutes, inside the 120 minutes that CI allows.
 
 ## Use
 
