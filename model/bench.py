@@ -11,7 +11,7 @@ from measure.logs import gain_levels, printed
 from measure.waves import MeasureError, read
 
 from . import converter
-from .stage import Stage, gain_error
+from .stage import Stage, gain_error, ideal_residue
 from .stage import residue as model_residue
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -109,7 +109,7 @@ def agreement(stage, judged):
     """Model and transistor residue errors over the same conversions, each against its own D."""
     vin = np.array([c.vin for c in judged])
     decision, predicted = model_residue(stage, vin)
-    model_error = residue.error_pct_fs(predicted, 2 * vin - decision * stage.vref_v)
+    model_error = residue.error_pct_fs(predicted, ideal_residue(vin, decision, stage.vref_v))
     transistor_error = np.array([residue.error_pct_fs(c.residue, c.ideal) for c in judged])
     return model_error, transistor_error
 
